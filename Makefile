@@ -1,0 +1,51 @@
+PDK_ROOT ?= /opt/pdk
+STD_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY := sky130_fd_sc_hd__tt_025C_1v80.lib
+
+RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.v
+
+.PHONY: all cosim gates test check convert clean
+.DELETE_ON_ERROR:
+
+all: cosim gates
+
+cosim: build/sar_ctrl_cosim.so
+
+gates: build/sar_ctrl_gates.spice
+
+# vlnggen writes into the directory it runs in and exits 0 on a failed
+# build, so the library is removed first and checked afterwards
+build/sar_ctrl_cosim.so: $(RTL)
+	mkdir -p build
+	rm -rf build/sar_ctrl_cosim.so build/sar_ctrl_cosim_obj_dir
+	cd build && ngspice vlnggen -- -sv --top-module sar_ctrl_cosim $(addprefix ../,$(RTL))
+	test -f $@
+
+build/$(LIBERTY):
+	mkdir -p build
+	ln -sf $(STD_CELLS)/lib/$(LIBERTY) $@
+
+# yosys abc hangs when TMPDIR is long
+build/sar_ctrl_synth.json: rtl/sar_ctrl.sv scripts/synth_ctrl.ys build/$(LIBERTY)
+	TMPDIR=/tmp yosys -q -l build/synth_ctrl.log -s scripts/synth_ctrl.ys
+
+build/sar_ctrl_gates.spice: build/sar_ctrl_synth.json scripts/gate_netlist.py
+	python3 scripts/gate_netlist.py build/sar_ctrl_synth.json $(STD_CELLS)/spice/sky130_fd_sc_hd.spice $@
+
+test:
+	python3 -m pytest -q tests
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: all test
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# one conversion run at tt, codes printed
+convert: cosim
+	signoff sim signoff/sar_adc.toml convert --corner tt
+	grep -E '^conversion|max_error' build/signoff/sar_adc.sim.convert/spec/convert/tt/run.log
+
+# build/ also holds sign-off runs, so only these outputs are removed
+clean:
+	rm -rf build/sar_ctrl_cosim.so build/sar_ctrl_cosim_obj_dir build/$(LIBERTY)
+	rm -f build/sar_ctrl_synth.json build/synth_ctrl.log build/sar_ctrl_gates.spice

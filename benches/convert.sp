@@ -1,0 +1,99 @@
+sar_adc convert: eight dc inputs back to back
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/spice/sar_adc.spice
+.include $ROOT/spice/sar_ctrl_cosim.spice
+.model sar_ctrl_vl d_cosim simulation="$ROOT/build/sar_ctrl_cosim.so" delay=20p
+
+.param tclk={1/6.5e6}
+.param lsb={vref/1024}
+.csparam vhalf={vdd/2}
+.csparam tclk={tclk}
+
+* conversion n starts at 1 us + n * 13 clocks (13 clocks are 2 us)
+* vin moves 600 ns into the conversion before, after the sampling instant
+.param t1=1.6u t2=3.6u t3=5.6u t4=7.6u t5=9.6u t6=11.6u t7=13.6u
+vin vin_src 0 pwl(0 {703.5*lsb}
++ {t1} {703.5*lsb} {t1+1n} {4.5*lsb}
++ {t2} {4.5*lsb} {t2+1n} {127.5*lsb}
++ {t3} {127.5*lsb} {t3+1n} {256.5*lsb}
++ {t4} {256.5*lsb} {t4+1n} {511.5*lsb}
++ {t5} {511.5*lsb} {t5+1n} {512.5*lsb}
++ {t6} {512.5*lsb} {t6+1n} {1019.5*lsb}
++ {t7} {1019.5*lsb} {t7+1n} {767.5*lsb})
+rin vin_src VIN 1k
+
+* supplies and references
+vdd VDD 0 {vdd}
+vref vref_src 0 {vref}
+rref vref_src VREF 200
+vcm vcm_src 0 {vcm}
+rcm vcm_src VCM 1k
+
+* clock, start and power-down through 50 ohm with 1 ns edges
+vclk clk_src 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+rclk clk_src CLK 50
+vstart start_src 0 pwl(0 0 950n 0 951n {vdd})
+rstart start_src START 50
+vpd pd_src 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+rpd pd_src PD 50
+
+xadc VIN VREF VCM CLK START PD DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DONE VDD 0 sar_adc
+
+* output loads
+cl9 DOUT9 0 10f
+cl8 DOUT8 0 10f
+cl7 DOUT7 0 10f
+cl6 DOUT6 0 10f
+cl5 DOUT5 0 10f
+cl4 DOUT4 0 10f
+cl3 DOUT3 0 10f
+cl2 DOUT2 0 10f
+cl1 DOUT1 0 10f
+cl0 DOUT0 0 10f
+cldone DONE 0 10f
+
+.control
+set num_threads=1
+save v(DONE) v(DOUT9) v(DOUT8) v(DOUT7) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0)
+tran 1n 17.1u
+
+compose ideal values 703 4 127 256 511 512 1019 767
+let worst = -1
+let seen = 0
+let n = 0
+repeat 8
+  let n = n + 1
+  let tdone = -1
+  meas tran tdone when v(DONE)=$&vhalf rise=$&n
+  let texpect = 1e-6 + n*2e-6
+  if abs(tdone - texpect) < tclk
+    let seen = seen + 1
+    let tread = tdone + tclk/2
+    meas tran b9 find v(DOUT9) at=$&tread
+    meas tran b8 find v(DOUT8) at=$&tread
+    meas tran b7 find v(DOUT7) at=$&tread
+    meas tran b6 find v(DOUT6) at=$&tread
+    meas tran b5 find v(DOUT5) at=$&tread
+    meas tran b4 find v(DOUT4) at=$&tread
+    meas tran b3 find v(DOUT3) at=$&tread
+    meas tran b2 find v(DOUT2) at=$&tread
+    meas tran b1 find v(DOUT1) at=$&tread
+    meas tran b0 find v(DOUT0) at=$&tread
+    let code = 512*(b9 gt vhalf) + 256*(b8 gt vhalf) + 128*(b7 gt vhalf) + 64*(b6 gt vhalf) + 32*(b5 gt vhalf)
+    let code = code + 16*(b4 gt vhalf) + 8*(b3 gt vhalf) + 4*(b2 gt vhalf) + 2*(b1 gt vhalf) + (b0 gt vhalf)
+    let expect = ideal[n-1]
+    let error = abs(code - expect)
+    echo "conversion $&n: code $&code, ideal $&expect"
+    if error > worst
+      let worst = error
+    end
+  end
+end
+
+if seen = 8
+  echo "max_error_lsb = $&worst"
+else
+  echo "convert: only $&seen of 8 conversions finished"
+end
+.endc
+.end

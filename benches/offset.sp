@@ -1,0 +1,117 @@
+sar_adc offset: first decision of the comparator on its real input load
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param tclk={1/6.5e6}
+.param tr=1.5u
+.param tramp={tr+6.5*tclk}
+.param span=6.4m
+.csparam tclk={tclk}
+.csparam tr={tr}
+.csparam tramp={tramp}
+.csparam span={span}
+.csparam vhalf={vdd/2}
+.csparam tstop={tramp+64.5*tclk}
+
+* supplies and references, vin at mid scale
+vdd VDD 0 {vdd}
+vref vref_src 0 {vref}
+rref vref_src VREF 200
+vin vin_src 0 {vref/2}
+rin vin_src VIN 1k
+
+* vcm stays put through sampling and the alpha step, then ramps by +-span over 64 decisions
+vcm vcm_src 0 pwl(0 {vcm} {tramp-tclk} {vcm} {tramp} {vcm-span} {tramp+64*tclk} {vcm+span})
+rcm vcm_src VCM 1k
+
+* control as the sequencer drives it, through kit buffers
+* sampling until tr, trial at tr + tclk/2, decisions from tr + tclk
+* bm0 steps up and back for alpha, between the 2nd and 4th clocks
+vpd pd_l 0 0
+vsmp smp_l 0 pwl(0 {vdd} {tr+tclk/2} {vdd} {tr+tclk/2+0.1n} 0)
+vrst rst_l 0 pwl(0 {vdd} {tr} {vdd} {tr+0.1n} 0)
+ven en_l 0 pwl(0 0 {tr+tclk/2} 0 {tr+tclk/2+0.1n} {vdd})
+vd10 d10_l 0 pwl(0 0 {tr+tclk/2} 0 {tr+tclk/2+0.1n} {vdd})
+vd6 d6_l 0 pwl(0 0 {tr+2.5*tclk} 0 {tr+2.5*tclk+0.1n} {vdd} {tr+4.5*tclk} {vdd} {tr+4.5*tclk+0.1n} 0)
+vlclk lclk_l 0 pulse(0 {vdd} {tr+tclk} 0.1n 0.1n {tclk/2} {tclk})
+vzero zero 0 0
+
+xbpd pd_l 0 0 VDD VDD pd sky130_fd_sc_hd__buf_2
+xbsmp smp_l 0 0 VDD VDD smp sky130_fd_sc_hd__buf_2
+xismp smp 0 0 VDD VDD smp_b sky130_fd_sc_hd__inv_2
+xbrst rst_l 0 0 VDD VDD rst sky130_fd_sc_hd__buf_2
+xben en_l 0 0 VDD VDD en sky130_fd_sc_hd__buf_2
+xblclk lclk_l 0 0 VDD VDD latch_clk sky130_fd_sc_hd__buf_2
+xbd10 d10_l 0 0 VDD VDD d10 sky130_fd_sc_hd__buf_2
+xbd6 d6_l 0 0 VDD VDD d6 sky130_fd_sc_hd__buf_2
+xbd0 zero 0 0 VDD VDD dlow sky130_fd_sc_hd__buf_2
+
+* the analog front end of sar_adc, wired as in spice/sar_adc.spice
+xsample VIN VCM bm4 bm3 bm2 bm1 bm0 be top x smp smp_b rst VDD 0 sar_sample
+xcdac top x bm4 bm3 bm2 bm1 bm0 be bl4 bl3 bl2 bl1 bl0 0 sar_cdac
+xdriver d10 dlow dlow dlow d6 dlow dlow dlow dlow dlow dlow en VREF VDD 0 bm4 bm3 bm2 bm1 bm0 be bl4 bl3 bl2 bl1 bl0 sar_driver
+xpreamp VCM top outp outn vbp pd VDD 0 sar_preamp
+xlatch outp outn latch_clk comp comp_b VDD 0 sar_latch
+xbias pd vbp VDD 0 sar_bias
+cw_top top 0 10f
+cw_vcm VCM 0 10f
+cw_vbp vbp 0 20f
+cw_outp outp 0 5f
+cw_outn outn 0 5f
+cw_comp comp 0 10f
+cw_compb comp_b 0 10f
+
+.control
+set num_threads=1
+save v(top) v(VCM) v(bm0) v(comp) v(latch_clk)
+tran 0.5n $&tstop
+
+* alpha from the one-unit step of bm0
+let tbefore = tr + 2.4*tclk
+let tafter = tr + 4.4*tclk
+meas tran top0 find v(top) at=$&tbefore
+meas tran top1 find v(top) at=$&tafter
+meas tran plate0 find v(bm0) at=$&tbefore
+meas tran plate1 find v(bm0) at=$&tafter
+let alpha = 32*(top1 - top0)/(plate1 - plate0)
+
+* first 0 to 1 decision along the vcm ramp
+let step = 2*span/64
+let flips = 0
+let lastzero = -1
+let firstone = -1
+let previous = 0
+let k = 0
+repeat 64
+  let tdecide = tramp + (k + 0.5)*tclk + 0.4*tclk
+  meas tran q find v(comp) at=$&tdecide
+  let bit = q gt vhalf
+  if bit ne previous
+    let flips = flips + 1
+  end
+  if bit = 0
+    let lastzero = k
+  end
+  if bit = 1
+    if firstone < 0
+      let firstone = k
+    end
+  end
+  let previous = bit
+  let k = k + 1
+end
+
+echo "alpha $&alpha, flips $&flips, last 0 at $&lastzero, first 1 at $&firstone"
+let inside = (flips eq 1) and (lastzero ge 0)
+if inside
+  if alpha > 0.3
+    let rflip = -span + step*(lastzero + firstone + 1)/2
+    let offset = 1000*rflip/alpha
+    echo "input_offset_mv = $&offset"
+  else
+    echo "offset: alpha step not seen"
+  end
+else
+  echo "offset: the decisions did not flip exactly once along the ramp"
+end
+.endc
+.end

@@ -1,0 +1,36 @@
+.subckt sar_preamp inp inn outp outn vbp pd VDD VSS
+
+* tail, 4 x bias unit
+xt1 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ same unit as the bias diode
+xt2 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ same unit as the bias diode
+xt3 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ same unit as the bias diode
+xt4 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ same unit as the bias diode
+
+* input pair
+* bulk tied to VDD on purpose: the body effect keeps the tail high enough at ff_hot for the outputs to stay in saturation
+xp1 outn inp tail VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2.5 nf=10 as=17.4 ad=17.4 ps=122.9 pd=122.9 $ 300 um2 for offset, l for ro
+xp2 outp inn tail VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2.5 nf=10 as=17.4 ad=17.4 ps=122.9 pd=122.9 $ 300 um2 for offset, l for ro
+
+* loads
+xr1 outn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=95 $ gain over 10, narrow for low cap
+xr2 outp VSS VSS sky130_fd_pr__res_high_po w=0.35 l=95 $ gain over 10, narrow for low cap
+
+* partial current sinks
+* the sinks take 3/8 of the branch current out of the loads, which lowers the output common mode for the same load resistance; they track vbp
+xref nb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ quarter of a bias unit
+xnd nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit, long for low noise
+xs1a outn nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
+xs1b outn nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
+xs1c outn nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
+xs2a outp nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
+xs2b outp nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
+xs2c outp nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
+
+* power-down
+* vbp is pulled to VDD here as well as in the bias block, so the tail is off even with vbp left floating
+xpdn pdb pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xpdp pdb pd VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xoff vbp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pulls vbp to vdd
+xnoff nb pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds sinks off
+
+.ends sar_preamp
