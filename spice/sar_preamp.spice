@@ -15,16 +15,23 @@ xp2 outp inn tail VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2.5 nf=10 as=17.4 ad=1
 xr1 outn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=95 $ gain over 10, narrow for low cap
 xr2 outp VSS VSS sky130_fd_pr__res_high_po w=0.35 l=95 $ gain over 10, narrow for low cap
 
+* overdrive clamp
+* the clamp limits the differential swing in overdrive, so the loaded input device stays near saturation and the tail node is not left charged high after the overdrive
+xcl1 outp outp outn VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ narrow, off for small residues
+xcl2 outn outn outp VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ narrow, off for small residues
+
 * partial current sinks
-* the sinks take 3/8 of the branch current out of the loads, which lowers the output common mode for the same load resistance; they track vbp
+* the sinks take half of the branch current out of the loads, which lowers the output common mode for the same load resistance; they track vbp
 xref nb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ quarter of a bias unit
 xnd nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit, long for low noise
 xs1a outn nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
 xs1b outn nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
 xs1c outn nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
+xs1d outn nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
 xs2a outp nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
 xs2b outp nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
 xs2c outp nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
+xs2d outp nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
 
 * power-down
 * vbp is pulled to VDD here as well as in the bias block, so the tail is off even with vbp left floating

@@ -1,0 +1,7 @@
+# sar_ctrl gate count above the aim
+
+The control logic was aimed at about 30 flip-flops and 80 gates in sky130_fd_sc_hd. Synthesis of rtl/sar_ctrl.sv with scripts/synth_ctrl.ys (tt Liberty, dfflibmap and the default abc script) gives 32 flip-flops and 94 other cells (two of them conb_1 tie cells), 1399 um2 in all.
+
+The extra gates come from the enable multiplexers of the ten DOUT flip-flops and from the per-bit set and decide logic of the eleven D flip-flops, which decode the 4-bit step counter. An area-oriented abc script (map -a with sizing) was tried once and gave 136 cells, so the default script is kept.
+
+The overrun costs area and a little leakage only. The gate netlist leaks 0.14 uA at ff_hot against the 2.5 uA budget (leakage bench with pd high and clk stopped). A one-hot trial pointer or clock-gated DOUT flip-flops could remove some of these gates, but neither was tried.
