@@ -5,37 +5,13 @@ sar_adc powerdown: pin currents with power-down high and the clock stopped
 .include $ROOT/build/sar_ctrl_gates.spice
 
 vin vin_src 0 {vref/2}
-rin vin_src VIN 1k
-
-* supplies and references
-vdd VDD 0 {vdd}
-vref vref_src 0 {vref}
-rref vref_src VREF 200
-vcm vcm_src 0 {vcm}
-rcm vcm_src VCM 1k
 
 * clock stopped low, start low, power-down high
 vclk clk_src 0 0
-rclk clk_src CLK 50
 vstart start_src 0 0
-rstart start_src START 50
 vpd pd_src 0 {vdd}
-rpd pd_src PD 50
 
-xadc VIN VREF VCM CLK START PD DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DONE VDD 0 sar_adc
-
-* output loads
-cl9 DOUT9 0 10f
-cl8 DOUT8 0 10f
-cl7 DOUT7 0 10f
-cl6 DOUT6 0 10f
-cl5 DOUT5 0 10f
-cl4 DOUT4 0 10f
-cl3 DOUT3 0 10f
-cl2 DOUT2 0 10f
-cl1 DOUT1 0 10f
-cl0 DOUT0 0 10f
-cldone DONE 0 10f
+.include $ROOT/benches/macro.inc
 
 .control
 set num_threads=1

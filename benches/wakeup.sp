@@ -13,38 +13,14 @@ sar_adc wakeup: conversions started 1 us after power-down falls
 * pd falls at 150 ns, the conversion starts at the rising edge 1 us later (1153.8 ns)
 * and ends at 3153.8 ns; pd rises again at 3.5 us
 vin vin_src 0 pwl(0 {64.5*lsb} 4u {64.5*lsb} 4.001u {960.5*lsb})
-rin vin_src VIN 1k
-
-* supplies and references
-vdd VDD 0 {vdd}
-vref vref_src 0 {vref}
-rref vref_src VREF 200
-vcm vcm_src 0 {vcm}
-rcm vcm_src VCM 1k
 
 * clock, start and power-down through 50 ohm with 1 ns edges
 vclk clk_src 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
-rclk clk_src CLK 50
 vstart start_src 0 pwl(0 0 1080n 0 1081n {vdd} 1300n {vdd} 1301n 0
 + 5080n 0 5081n {vdd} 5300n {vdd} 5301n 0)
-rstart start_src START 50
 vpd pd_src 0 pwl(0 {vdd} 150n {vdd} 151n 0 3500n 0 3501n {vdd} 4150n {vdd} 4151n 0)
-rpd pd_src PD 50
 
-xadc VIN VREF VCM CLK START PD DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DONE VDD 0 sar_adc
-
-* output loads
-cl9 DOUT9 0 10f
-cl8 DOUT8 0 10f
-cl7 DOUT7 0 10f
-cl6 DOUT6 0 10f
-cl5 DOUT5 0 10f
-cl4 DOUT4 0 10f
-cl3 DOUT3 0 10f
-cl2 DOUT2 0 10f
-cl1 DOUT1 0 10f
-cl0 DOUT0 0 10f
-cldone DONE 0 10f
+.include $ROOT/benches/macro.inc
 
 .control
 set num_threads=1
