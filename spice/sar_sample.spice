@@ -12,7 +12,7 @@ xp2 VIN smp_b bm2 VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 as=0.725 ad=0.725
 xn1 VIN smp bm1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ 2 units
 xp1 VIN smp_b bm1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 as=0.362 ad=0.362 ps=3.08 pd=3.08  $ 2 units
 xn0 VIN smp bm0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ smallest lvt width
-xp0 VIN smp_b bm0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.35 as=0.183 ad=0.183 ps=1.84 pd=1.84  $ 1 unit, lvt pmos width floor
+xp0 VIN smp_b bm0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.35 as=0.183 ad=0.183 ps=1.84 pd=1.84  $ 1 unit, 1/16 of bm4
 xne VIN smp be VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ extra unit, as bm0
 xpe VIN smp_b be VDD sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.35 as=0.183 ad=0.183 ps=1.84 pd=1.84  $ extra unit, as bm0
 
