@@ -4,7 +4,7 @@ LIBERTY := sky130_fd_sc_hd__tt_025C_1v80.lib
 
 RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.v
 
-.PHONY: all cosim gates test check convert clean
+.PHONY: all cosim gates test check convert crossings clean
 .DELETE_ON_ERROR:
 
 all: cosim gates
@@ -44,6 +44,24 @@ check: all test
 convert: cosim
 	signoff sim signoff/sar_adc.toml convert --corner tt
 	grep -E '^conversion|max_error' build/signoff/sar_adc.sim.convert/spec/convert/tt/run.log
+
+# block benches, startup and convert at every crossing corner, outside CI
+JOBS ?= $(shell nproc)
+CROSSING_BENCHES := preamp recovery latch bias leakage startup convert
+CROSSING_CONFIG := corners/crossings.toml
+CROSSING_CORNERS = $(shell python3 scripts/crossings.py --config $(CROSSING_CONFIG) --list-corners)
+
+# a failing bench must not stop the record, so the exit status is kept for
+# the script instead of ending the recipe
+crossings: cosim
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	status=0; signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) \
+		--corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings/sim \
+		> build/crossings/sim.log 2>&1 || status=$$?; \
+	echo $$status > build/crossings/sim.status
+	python3 scripts/crossings.py --config $(CROSSING_CONFIG) --run build/crossings \
+		--benches $(CROSSING_BENCHES) --out doc/crossings.md
 
 # build/ also holds sign-off runs, so only these outputs are removed
 clean:
