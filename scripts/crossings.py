@@ -27,9 +27,14 @@ FIGURES = {
     "convert": ["max_error_lsb", "top_min_v", "top_max_v"],
 }
 
-# limits of the architecture that hold at every corner and crossing
+# limits of the architecture that a bench figure measures directly
 # (figure, least, greatest, unit, section); "vdd" is the corner's supply
 ARCHITECTURE = [
+    ("preamp.gain", 10, None, "", "Blocks"),
+    ("preamp.tau_ns", None, 4, "ns", "Blocks"),
+    ("latch.decision_ns", None, 30, "ns", "Blocks"),
+    ("bias.settle_ns", None, 500, "ns", "Blocks"),
+    ("recovery.wrong_decisions", None, 0, "", "Conversion timing"),
     ("bias.tail_margin_mv", 100, None, "mV", "Budgets"),
     ("bias.core_margin_mv", 100, None, "mV", "Budgets"),
     ("convert.top_min_v", 0, None, "V", "Sampling and the split array"),
@@ -55,6 +60,7 @@ class Requirement:
     unit: str
     source: str
     about: str
+    from_row: bool = False
     stretch: bool = False
 
     def bounds(self, corner):
@@ -137,14 +143,15 @@ def pick_requirements(rows, benches):
             least=row.get("min"),
             greatest=row.get("max"),
             unit=row.get("unit", ""),
-            source="specification row",
+            source=f"specification row {row['name']}",
             about=row.get("about", ""),
+            from_row=True,
             stretch=bool(row.get("stretch", False)),
         ))
     for figure, least, greatest, unit, section in ARCHITECTURE:
         if figure.split(".")[0] in benches:
             chosen.append(Requirement(
-                name=figure.split(".")[1],
+                name=figure,
                 figure=figure,
                 least=least,
                 greatest=greatest,
@@ -250,7 +257,7 @@ def check_results(record, run):
 def read_values(record, path):
     """Values of the specification rows by row and corner, from values.csv."""
     rows = {requirement.name for requirement in record.requirements
-            if requirement.source == "specification row"}
+            if requirement.from_row}
     if not rows:
         return
     try:
@@ -301,7 +308,7 @@ def judge(record):
         for corner in record.corners:
             name = corner["name"]
             least, greatest = requirement.bounds(corner)
-            if requirement.source == "specification row":
+            if requirement.from_row:
                 values = record.row_values.get((requirement.name, name))
             else:
                 values = record.results.get((bench, name), {}).get(figure)
@@ -309,8 +316,9 @@ def judge(record):
                     values = None
             if not values:
                 verdicts[(requirement.name, name)] = ("not measured", None)
-                record.failures.append(
-                    f"{requirement.name} ({requirement.figure}) not measured at {name}")
+                if requirement.from_row:
+                    record.failures.append(
+                        f"{requirement.name} ({requirement.figure}) not measured at {name}")
                 continue
             value = worst(values, least, greatest)
             if margin(value, least, greatest) >= 0:
@@ -320,8 +328,11 @@ def judge(record):
             if requirement.stretch:
                 continue
             unit = f" {requirement.unit}" if requirement.unit else ""
+            label = requirement.figure
+            if requirement.name != requirement.figure:
+                label = f"{requirement.name} ({requirement.figure})"
             record.failures.append(
-                f"{requirement.name} ({requirement.figure}) missed at {name}: "
+                f"{label} missed at {name}: "
                 f"{number_text(value)}{unit} against {requirement.limit_text()}")
     return verdicts
 
@@ -360,8 +371,8 @@ def corner_table(corners):
 def requirement_table(record, verdicts):
     names = [corner["name"] for corner in record.corners]
     lines = [
-        "| Requirement | Figure | Limit | Source | " + " | ".join(names) + " | Worst |",
-        "|---|---|---|---|" + "---|" * len(names) + "---|",
+        "| Figure | Limit | Source | " + " | ".join(names) + " | Worst |",
+        "|---|---|---|" + "---|" * len(names) + "---|",
     ]
     for requirement in record.requirements:
         cells = []
@@ -378,9 +389,9 @@ def requirement_table(record, verdicts):
         if judged:
             lowest = min(judged, key=lambda item: item[0])
             worst_cell = f"{number_text(lowest[1])} at {lowest[2]}"
-        name = requirement.name + (" (stretch)" if requirement.stretch else "")
-        lines.append(f"| {name} | {requirement.figure} | {requirement.limit_text()} "
-                     f"| {requirement.source} | " + " | ".join(cells) + f" | {worst_cell} |")
+        source = requirement.source + (" (stretch)" if requirement.stretch else "")
+        lines.append(f"| {requirement.figure} | {requirement.limit_text()} "
+                     f"| {source} | " + " | ".join(cells) + f" | {worst_cell} |")
     return lines
 
 

@@ -35,8 +35,8 @@ def test_known_answer(tmp_path):
     assert record.failures == []
     assert verdicts[("bias_startup", "fast_cold")] == ("met", 0.99)
     assert verdicts[("conversion", "slow_hot")] == ("met", 1)
-    assert verdicts[("tail_margin_mv", "slow_hot")] == ("met", 189.29)
-    assert verdicts[("top_min_v", "slow_hot")] == ("met", 0.12)
+    assert verdicts[("bias.tail_margin_mv", "slow_hot")] == ("met", 189.29)
+    assert verdicts[("convert.top_min_v", "slow_hot")] == ("met", 0.12)
     assert record.results[("convert", "slow_hot")]["top_min_v"] == [0.12, 0.14]
     assert record.netlists == "Schematic of sar_bias, sar_preamp, sar_cdac"
     assert record.skipped_rows == [("function_tt", "held at tt only")]
@@ -54,7 +54,8 @@ def test_missing_figure_fails(tmp_path):
     record, verdicts, text = run_case("missing_figure", tmp_path)
 
     assert "bias at fast_cold: core_margin_mv not printed" in record.failures
-    assert "core_margin_mv (bias.core_margin_mv) not measured at fast_cold" in record.failures
+    assert verdicts[("bias.core_margin_mv", "fast_cold")] == ("not measured", None)
+    assert not any("bias.core_margin_mv" in failure for failure in record.failures)
     assert ("convert at slow_hot failed: no line 'name = number' was printed"
             in record.failures)
     assert "convert at fast_cold: max_error_lsb has no value" in record.failures
@@ -75,7 +76,7 @@ def test_garbled_lines_fail(tmp_path):
     assert "line 6 of sim.log is not understood" in failures
     assert "convert at fast_cold gave no result line" in failures
     assert "line 3 of values.csv has no number for row bias_startup" in failures
-    assert verdicts[("tail_margin_mv", "fast_cold")] == ("not measured", None)
+    assert verdicts[("bias.tail_margin_mv", "fast_cold")] == ("not measured", None)
     assert verdicts[("bias_startup", "fast_cold")] == ("not measured", None)
     assert verdicts[("bias_startup", "slow_hot")] == ("met", 1.0)
     assert "| slow_hot | unreadable | 5.851 | 189.3 | 258.7 |" in text.splitlines()
@@ -87,12 +88,13 @@ def test_missed_rows_are_failures(tmp_path):
     assert verdicts[("bias_startup", "fast_cold")] == ("missed", 0.5)
     assert ("bias_startup (startup.ibias_ratio) missed at fast_cold: 0.5 against 0.95 to 1.05"
             in record.failures)
-    assert ("tail_margin_mv (bias.tail_margin_mv) missed at slow_hot: "
-            "13.76 mV against at least 100 mV" in record.failures)
+    assert ("bias.tail_margin_mv missed at slow_hot: 13.76 mV against at least 100 mV"
+            in record.failures)
+    assert "convert.top_max_v missed at slow_hot: 1.7 V against at most VDD" in record.failures
 
     # the top plate is held to each corner's own supply
-    assert verdicts[("top_max_v", "slow_hot")] == ("missed", 1.7)
-    assert verdicts[("top_max_v", "fast_cold")] == ("met", 1.7)
+    assert verdicts[("convert.top_max_v", "slow_hot")] == ("missed", 1.7)
+    assert verdicts[("convert.top_max_v", "fast_cold")] == ("met", 1.7)
     assert "## Failures\n\n- signoff sim exited with status 1\n- " in text
     assert len(record.failures) == 4
 
@@ -103,9 +105,9 @@ def test_worst_of_several_values(tmp_path, case):
 
     assert verdicts[("bias_startup", "slow_hot")] == ("missed", 0.9)
     assert verdicts[("conversion", "slow_hot")] == ("missed", 3)
-    assert verdicts[("core_margin_mv", "slow_hot")] == ("missed", 40)
-    assert verdicts[("top_min_v", "slow_hot")] == ("missed", -0.2)
-    assert "| conversion | convert.max_error_lsb | at most 2 LSB | specification row " \
+    assert verdicts[("bias.core_margin_mv", "slow_hot")] == ("missed", 40)
+    assert verdicts[("convert.top_min_v", "slow_hot")] == ("missed", -0.2)
+    assert "| convert.max_error_lsb | at most 2 LSB | specification row conversion " \
            "| missed 3 | met 0 | 3 at slow_hot |" in text.splitlines()
 
 
@@ -122,6 +124,13 @@ def test_worst_over_a_least(values):
 @pytest.mark.parametrize("values", [[0.97, 1.04, 1.0], [1.0, 1.04, 0.97]])
 def test_worst_inside_a_window(values):
     assert crossings.worst(values, 0.95, 1.05) == 1.04
+
+
+def test_every_limit_figure_is_checked_for_its_bench():
+    # a limit of the architecture that is not measured is listed once, by the figure check
+    for figure in (limit[0] for limit in crossings.ARCHITECTURE):
+        bench, name = figure.split(".")
+        assert name in crossings.FIGURES[bench]
 
 
 def test_unknown_bench_stops_the_record(tmp_path):
