@@ -1,11 +1,8 @@
 #!/usr/bin/env python3
 """Write doc/crossings.md from a `make crossings` run of signoff sim.
 
-The figures of every bench come from the result lines that signoff sim
-prints (`BENCH CORNER: name=value, ...`), which the make target keeps in
-sim.log, and the figures of specification rows from spec/values.csv. Every
-line of sim.log must be understood. Anything that cannot be read is listed
-as a failure, never left blank.
+Every line of sim.log must be understood, and anything that cannot be read is
+listed as a failure rather than left blank.
 """
 
 import argparse
@@ -59,7 +56,6 @@ class Requirement:
     greatest: object
     unit: str
     source: str
-    about: str
     from_row: bool = False
     stretch: bool = False
 
@@ -96,7 +92,7 @@ class Record:
     status: object = None
 
 
-def read_toml(path, root):
+def read_toml(path):
     try:
         return tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -105,7 +101,7 @@ def read_toml(path, root):
 
 def gather(path, root):
     """Benches and rows of a configuration and of all that it includes."""
-    data = read_toml(path, root)
+    data = read_toml(path)
     benches = []
     rows = []
     if "include" in data:
@@ -115,7 +111,7 @@ def gather(path, root):
 
 def load_config(path, root):
     """The crossing corners (those of the file itself), bench decks and rows."""
-    corners = read_toml(path, root).get("corner", [])
+    corners = read_toml(path).get("corner", [])
     if not corners:
         raise RecordError(f"{path} defines no corner of its own")
     benches, rows = gather(path, root)
@@ -144,7 +140,6 @@ def pick_requirements(rows, benches):
             greatest=row.get("max"),
             unit=row.get("unit", ""),
             source=f"specification row {row['name']}",
-            about=row.get("about", ""),
             from_row=True,
             stretch=bool(row.get("stretch", False)),
         ))
@@ -157,7 +152,6 @@ def pick_requirements(rows, benches):
                 greatest=greatest,
                 unit=unit,
                 source=f"sar_adc architecture, {section}",
-                about="",
             ))
     return chosen, skipped
 

@@ -1,12 +1,8 @@
 #!/usr/bin/env python3
 """Run a plain bench deck from inside a command bench.
 
-signoff sim gives a command bench its corner as $SIGNOFF_HEADER and its cells
-as $SIGNOFF_NETLIST. The deck is written behind both into $SIGNOFF_DIR, with
-its own copies of those cells dropped and $ROOT and $PDK_ROOT filled in, and
-run by ngspice. The output of ngspice is printed, so every figure the deck
-prints is read by the calling bench, and a failed run ends with a non-zero
-exit.
+The deck goes behind $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and its own
+copies of the netlist's cells are left out, as signoff does for a plain deck.
 """
 
 import argparse
