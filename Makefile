@@ -4,10 +4,12 @@ LIBERTY := sky130_fd_sc_hd__tt_025C_1v80.lib
 
 RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.v
 
-.PHONY: all cosim gates test check convert clean
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all cosim gates layout layout-png test check convert clean
 .DELETE_ON_ERROR:
 
-all: cosim gates
+all: cosim gates layout
 
 cosim: build/sar_ctrl_cosim.so
 
@@ -20,6 +22,21 @@ build/sar_ctrl_cosim.so: $(RTL)
 	rm -rf build/sar_ctrl_cosim.so build/sar_ctrl_cosim_obj_dir
 	cd build && ngspice vlnggen -- -sv --top-module sar_ctrl_cosim $(addprefix ../,$(RTL))
 	test -f $@
+
+layout: build/layout/sar_cdac.gds
+
+# the script reads the bridge size from the schematic
+build/layout/sar_cdac.gds: layout/sar_cdac.tcl spice/sar_cdac.spice
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/sar_cdac.tcl > build/layout/sar_cdac.log 2>&1 || (tail -20 build/layout/sar_cdac.log; exit 1)
+	test -f $@
+
+# by hand, not in CI
+layout-png: build/layout/sar_cdac.gds
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=doc/sar_cdac_layout.png
+
+spice/sar_cdac.spice: scripts/gen_cdac.py
+	python3 scripts/gen_cdac.py $@
 
 build/$(LIBERTY):
 	mkdir -p build
@@ -49,3 +66,4 @@ convert: cosim
 clean:
 	rm -rf build/sar_ctrl_cosim.so build/sar_ctrl_cosim_obj_dir build/$(LIBERTY)
 	rm -f build/sar_ctrl_synth.json build/synth_ctrl.log build/sar_ctrl_gates.spice
+	rm -rf build/layout

@@ -4,7 +4,7 @@
 import sys
 
 UNIT = "sky130_fd_pr__cap_mim_m3_1 w=8 l=8"
-BRIDGE_L = 8.04
+BRIDGE_L = 8.35
 DUMMIES = 36
 
 # plate, top-side node, units
@@ -21,11 +21,6 @@ GROUPS = [
     ("bl1", "x", 2),
     ("bl0", "x", 1),
 ]
-
-# estimated wire loads until the array is drawn
-BOTTOM_PLATE_FF = 3.0
-TOP_WIRE_FF = 15.0
-X_WIRE_FF = 20.0
 
 
 def netlist():
@@ -52,13 +47,7 @@ def netlist():
     for index in range(DUMMIES):
         lines.append(f"xcd_{index} VSS VSS {UNIT}")
 
-    lines += ["", "* wire loads"]
-    for plate, _, units in GROUPS:
-        load = BOTTOM_PLATE_FF * units
-        lines.append(f"cw_{plate} {plate} VSS {load:g}f")
-    lines.append(f"cw_top top VSS {TOP_WIRE_FF:g}f")
-    lines.append(f"cw_x x VSS {X_WIRE_FF:g}f")
-    lines += [".ends sar_cdac", ""]
+    lines += ["", ".ends sar_cdac", ""]
     return "\n".join(lines)
 
 
