@@ -29,6 +29,15 @@ set floorplan {
 set msb_nets {4 bm4 3 bm3 2 bm2 1 bm1 0 bm0 e be}
 set lsb_nets {4 bl4 3 bl3 2 bl2 1 bl1 0 bl0}
 
+# MSB tracks, one per unit, from the row centre outwards: -0.25 +0.25 -0.75 +0.75 ... um.
+# Every track runs the whole row, so each plate collects the same stray to top for each unit it owns.
+set msb_tracks {
+    1 {bm3 bm3 bm1 bm1 bm4 bm4 bm4 bm4}
+    2 {bm2 bm2 bm3 bm3 bm4 bm4 bm4 bm4}
+    3 {bm4 bm4 bm4 bm4 bm3 bm3 bm2 bm2}
+    4 {bm4 bm4 bm4 bm4 bm0 be bm3 bm3}
+}
+
 # grid and kit unit geometry in um, from the origin of an unmirrored unit
 set pitch_x 12.0
 set pitch_y 12.6
@@ -43,19 +52,20 @@ set via2_x1 3.45
 set via2_x2 3.73
 set slot_width 0.4
 
-# every row gap is drawn alike, measured up from the lower plate edge: bus, VSS strip, bus
+# row gaps, measured up from the lower plate edge: bus, VSS strip, bus
 set bus_lo {0.5 1.3}
 set shield {1.7 2.5}
 set bus_hi {2.9 3.7}
 set shield_m3 {1.2 3.0}
 set strap_half 0.5
 set strap_reach 1.0
-set track_pitch 0.6
+set msb_track_pitch 0.5
+set lsb_track_pitch 0.6
 set track_half 0.15
-set tracks {0 1 -1 2 -2 3 -3 4 -4 5 -5}
 set bar_half 0.4
 set bar_pitch 1.4
 set bar_clear 2.2
+set join_pitch 0.8
 set edge 1.8
 set tap_y 0.8
 
@@ -113,6 +123,11 @@ proc generate {name width length} {
     return $cell
 }
 
+proc via2_at {column y} {
+    lassign [span $column $::via2_x1 $::via2_x2] x1 x2
+    rect via2 $x1 [expr {$y - 0.14}] $x2 [expr {$y + 0.14}]
+}
+
 cellname rename (UNNAMED) sar_cdac
 load sar_cdac
 drc off
@@ -140,42 +155,42 @@ for {set row 0} {$row < 10} {incr row} {
 select clear
 
 # Plates are widened into the column gaps, leaving a 0.4 um slot, so that the bottom-plate tracks
-# cross the gaps under metal 3. The plates beside the bridge are left as drawn.
+# cross the gaps under metal 3.
 for {set row 1} {$row <= 8} {incr row} {
     for {set column 0} {$column < 9} {incr column} {
-        set right [expr {$column + 1}]
-        if {$slot($column,$row) eq "B" || $slot($right,$row) eq "B"} continue
         set y1 [expr {[row_y $row] - $plate_half_h}]
         set y2 [expr {[row_y $row] + $plate_half_h}]
         set x1 [expr {[col_x $column] + $plate_half_w}]
-        set x2 [expr {[col_x $right] - $plate_half_w}]
+        set x2 [expr {[col_x [expr {$column + 1}]] - $plate_half_w}]
         set wing [expr {($x2 - $x1 - $slot_width) / 2}]
         rect m3 $x1 $y1 [expr {$x1 + $wing}] $y2
         rect m3 [expr {$x2 - $wing}] $y1 $x2 $y2
     }
 }
 
-# row gaps: top or x buses beside the plates, VSS strips on metal 3 and metal 4 between them
+# row gaps
 set ring_x1 [expr {[top_x 0] - $strap_half}]
 set ring_x2 [expr {[top_x 9] + $strap_half}]
-set bus_x1 [expr {[col_x 0] + 2.0}]
-set bus_x2 [expr {[col_x 9] - 2.0}]
+set bus_x1 [expr {[col_x 0] + 6.0}]
+set bus_x2 [expr {[col_x 9] - 6.0}]
 set exit_x [expr {([col_x 4] + [col_x 5]) / 2}]
 set bridge_x [top_x $bridge_column]
+set bottom_y [expr {[row_y 0] - $plate_half_h - $edge}]
+set top_y [expr {[row_y 9] + $plate_half_h + $edge}]
 
-# the two buses of a gap are joined beyond the outer columns, where only dummies are near
-set link_x1 [expr {[col_x 0] + 3.5}]
-set link_x2 [expr {[col_x 9] - 3.5}]
-for {set row 0} {$row < 9} {incr row} {
+# Every MSB gap is drawn alike (top buses beside both rows, VSS strips on metal 3 and metal 4
+# between them, the buses joined at the ends), so that each MSB unit sees the same wiring.
+# The gap between the halves keeps the VSS strips between top and x.
+for {set row 0} {$row <= $bridge_row - 1} {incr row} {
     set cuts {}
     set hi_pieces [list $bus_x1 $bus_x2]
     if {$row == $bridge_row - 1} {
         lappend cuts $bridge_x
         set hi_pieces [list $bus_x1 [expr {$bridge_x - $strap_half - 0.5}] [expr {$bridge_x + $strap_half + 0.5}] $bus_x2]
     } else {
-        lappend cuts $link_x1 $link_x2
+        lappend cuts [expr {$bus_x1 + $strap_half}] [expr {$bus_x2 - $strap_half}]
     }
-    if {$row == 0 || $row == 8} { lappend cuts $exit_x }
+    if {$row == 0} { lappend cuts $exit_x }
     rect m4 $bus_x1 [gap_y $row [lindex $bus_lo 0]] $bus_x2 [gap_y $row [lindex $bus_lo 1]]
     foreach {x1 x2} $hi_pieces {
         rect m4 $x1 [gap_y $row [lindex $bus_hi 0]] $x2 [gap_y $row [lindex $bus_hi 1]]
@@ -199,19 +214,26 @@ for {set row 0} {$row < 9} {incr row} {
     }
 }
 
+# LSB gaps hold one x bus and no VSS, which keeps x light, and the last one only a bus beside row 8.
+# The bus is kept under 3 um wide, so that the wide-metal spacing rule (met4.5a) stays out of play.
+for {set row $bridge_row} {$row < 9} {incr row} {
+    set y2 [expr {$row == 8 ? [lindex $bus_lo 1] : [lindex $bus_lo 0] + 2.9}]
+    rect m4 $bus_x1 [gap_y $row [lindex $bus_lo 0]] $bus_x2 [gap_y $row $y2]
+}
+
 # straps from every top electrode into the nearest bus above and below
 for {set row 1} {$row <= 8} {incr row} {
     for {set column 1} {$column <= 8} {incr column} {
+        if {$slot($column,$row) eq "B"} continue
         set x1 [expr {[top_x $column] - $strap_half}]
         set x2 [expr {[top_x $column] + $strap_half}]
         set y [row_y $row]
-        if {$slot($column,$row) eq "B"} continue
         rect m4 $x1 [expr {$y - $plate_half_h - $strap_reach}] $x2 [expr {$y - $top_half_h}]
         rect m4 $x1 [expr {$y + $top_half_h}] $x2 [expr {$y + $plate_half_h + $strap_reach}]
     }
 }
 
-# bridge: top electrode down to the top bus, x plate up to the x bus through its own strip
+# bridge: top electrode down to the top bus, bottom plate (x) up to the x bus through its own strip
 set y [row_y $bridge_row]
 set below [expr {$bridge_row - 1}]
 rect m4 [expr {$bridge_x - $strap_half}] [gap_y $below [expr {[lindex $bus_lo 1] - 0.4}]] \
@@ -220,8 +242,6 @@ lassign [span $bridge_column $strip_x1 $strip_x2] x1 x2
 rect m4 $x1 [expr {$y + $bridge_half_h - 0.3}] $x2 [gap_y $bridge_row $strap_reach]
 
 # top leaves at the bottom edge and x at the top edge, each between two dummies
-set bottom_y [expr {[row_y 0] - $plate_half_h - $edge}]
-set top_y [expr {[row_y 9] + $plate_half_h + $edge}]
 rect m4 [expr {$exit_x - $strap_half}] $bottom_y [expr {$exit_x + $strap_half}] [gap_y 0 [expr {[lindex $bus_hi 0] + 0.4}]]
 rect m4 [expr {$exit_x - $strap_half}] [gap_y 8 [expr {[lindex $bus_lo 1] - 0.4}]] [expr {$exit_x + $strap_half}] $top_y
 
@@ -232,8 +252,7 @@ foreach row {0 9} {
     rect m4 [expr {$exit_x + $strap_half + 0.5}] [expr {$y - 0.5}] $ring_x2 [expr {$y + 0.5}]
     rect m2 [expr {[col_x 0] - 4.0}] [expr {$y - 0.5}] [expr {[col_x 9] + 4.0}] [expr {$y + 0.5}]
     for {set column 0} {$column < 10} {incr column} {
-        lassign [span $column $via2_x1 $via2_x2] x1 x2
-        rect via2 $x1 [expr {$y - 0.14}] $x2 [expr {$y + 0.14}]
+        via2_at $column $y
     }
 }
 foreach column {0 9} {
@@ -260,52 +279,104 @@ for {set column 0} {$column < 10} {incr column} {
     rect m2 [expr {$x - 0.5}] $y [expr {$x + 0.5}] [row_y 0]
 }
 
-# bottom plates: metal 2 tracks under the plates of each row, joined by metal 3 bars beside the array
-foreach {half rows nets} [list msb {1 2 3 4} $msb_nets lsb {5 6 7 8} $lsb_nets] {
-    set index 0
-    foreach {code net} $nets {
-        if {$half eq "msb"} {
-            set bar_x($net) [expr {[col_x 0] - $plate_half_w - $bar_clear - $index * $bar_pitch}]
-        } else {
-            set bar_x($net) [expr {[col_x 9] + $plate_half_w + $bar_clear + $index * $bar_pitch}]
-        }
-        set bar_y1($net) $top_y
-        set bar_y2($net) $bottom_y
-        incr index
+# bottom-plate bars on metal 3 beside the array: MSB to the bottom edge on the left,
+# LSB on both sides, joined above the top edge
+set index 0
+foreach {code net} $msb_nets {
+    set bar_x($net) [expr {[col_x 0] - $plate_half_w - $bar_clear - $index * $bar_pitch}]
+    set bar_top($net) $bottom_y
+    incr index
+}
+set index 0
+foreach {code net} $lsb_nets {
+    set left_x($net) [expr {[col_x 0] - $plate_half_w - $bar_clear - $index * $bar_pitch}]
+    set right_x($net) [expr {[col_x 9] + $plate_half_w + $bar_clear + $index * $bar_pitch}]
+    set join_y($net) [expr {$top_y + 0.5 + $index * $join_pitch}]
+    set left_bottom($net) $top_y
+    set right_bottom($net) $top_y
+    incr index
+}
+set track_end [col_x 9]
+
+# MSB: each unit on a track of its own that runs from its bar under the whole row
+foreach {row nets} $msb_tracks {
+    set offsets {}
+    foreach net $nets {
+        set level [expr {[llength $offsets] / 2 + 1}]
+        set sign [expr {[llength $offsets] % 2 ? 1 : -1}]
+        lappend offsets [expr {$sign * ($level - 0.5) * $msb_track_pitch}]
     }
-    foreach row $rows {
+    foreach {code net} $msb_nets {
+        set columns {}
+        for {set column 1} {$column <= 8} {incr column} {
+            if {$slot($column,$row) eq $code} { lappend columns $column }
+        }
+        set mine [lsearch -all $nets $net]
+        if {[llength $mine] != [llength $columns]} {
+            error "row $row: [llength $columns] units of $net but [llength $mine] tracks"
+        }
+        foreach column $columns track $mine {
+            set y [expr {[row_y $row] + [lindex $offsets $track]}]
+            via2_at $column $y
+            set x $bar_x($net)
+            square via2 $x $y 0.14
+            rect m2 [expr {$x - $bar_half}] [expr {$y - $track_half}] $track_end [expr {$y + $track_half}]
+            set bar_top($net) [expr {max($bar_top($net), $y + 0.3)}]
+        }
+    }
+}
+
+# The outermost tracks of a row took several times the stray of the inner ones, so a VSS track
+# tied to the dummies at both ends runs beyond them on either side.
+set guard [expr {4.5 * $msb_track_pitch}]
+foreach {row nets} $msb_tracks {
+    foreach y [list [expr {[row_y $row] - $guard}] [expr {[row_y $row] + $guard}]] {
+        rect m2 [col_x 0] [expr {$y - $track_half}] $track_end [expr {$y + $track_half}]
+        via2_at 0 $y
+        via2_at 9 $y
+    }
+}
+
+# LSB: each half row leaves on the near side, one track a plate
+foreach row {5 6 7 8} {
+    foreach half {left right} {
         set track 0
-        foreach {code net} $nets {
+        foreach {code net} $lsb_nets {
             set columns {}
-            for {set column 1} {$column <= 8} {incr column} {
+            foreach column [expr {$half eq "left" ? {1 2 3 4} : {5 6 7 8}}] {
                 if {$slot($column,$row) eq $code} { lappend columns $column }
             }
             if {$columns eq {}} continue
-            set y [expr {[row_y $row] + $track_pitch * [lindex $tracks $track]}]
+            set offset [expr {(($track + 1) / 2) * ($track % 2 ? 1 : -1) * $lsb_track_pitch}]
+            set y [expr {[row_y $row] + $offset}]
             incr track
-            foreach column $columns {
-                lassign [span $column $via2_x1 $via2_x2] x1 x2
-                rect via2 $x1 [expr {$y - 0.14}] $x2 [expr {$y + 0.14}]
-            }
-            set x $bar_x($net)
-            square via2 $x $y 0.14
-            if {$half eq "msb"} {
+            foreach column $columns { via2_at $column $y }
+            if {$half eq "left"} {
+                set x $left_x($net)
                 set far [lindex [span [lindex $columns end] $via2_x1 $via2_x2] 1]
                 rect m2 [expr {$x - $bar_half}] [expr {$y - $track_half}] [expr {$far + 0.1}] [expr {$y + $track_half}]
+                set left_bottom($net) [expr {min($left_bottom($net), $y - 0.3)}]
             } else {
+                set x $right_x($net)
                 set far [lindex [span [lindex $columns 0] $via2_x1 $via2_x2] 0]
                 rect m2 [expr {$far - 0.1}] [expr {$y - $track_half}] [expr {$x + $bar_half}] [expr {$y + $track_half}]
+                set right_bottom($net) [expr {min($right_bottom($net), $y - 0.3)}]
             }
-            set bar_y1($net) [expr {min($bar_y1($net), $y - 0.3)}]
-            set bar_y2($net) [expr {max($bar_y2($net), $y + 0.3)}]
+            square via2 $x $y 0.14
         }
     }
 }
+
 foreach {code net} $msb_nets {
-    rect m3 [expr {$bar_x($net) - $bar_half}] $bottom_y [expr {$bar_x($net) + $bar_half}] $bar_y2($net)
+    rect m3 [expr {$bar_x($net) - $bar_half}] $bottom_y [expr {$bar_x($net) + $bar_half}] $bar_top($net)
 }
 foreach {code net} $lsb_nets {
-    rect m3 [expr {$bar_x($net) - $bar_half}] $bar_y1($net) [expr {$bar_x($net) + $bar_half}] $top_y
+    set y $join_y($net)
+    foreach x [list $left_x($net) $right_x($net)] bottom [list $left_bottom($net) $right_bottom($net)] {
+        rect m3 [expr {$x - $bar_half}] $bottom [expr {$x + $bar_half}] [expr {$y + 0.3}]
+        square via2 $x $y 0.14
+    }
+    rect m2 [expr {$left_x($net) - $bar_half}] [expr {$y - $track_half}] [expr {$right_x($net) + $bar_half}] [expr {$y + $track_half}]
 }
 
 # ports, in the order of the schematic
@@ -317,7 +388,7 @@ foreach {code net} $msb_nets {
     incr index
 }
 foreach {code net} $lsb_nets {
-    pin $net m3 $bar_x($net) [expr {$top_y - 0.5}] $index
+    pin $net m3 $left_x($net) $join_y($net) $index
     incr index
 }
 pin VSS m4 [top_x 0] [row_y 0] $index

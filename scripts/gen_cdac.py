@@ -4,7 +4,7 @@
 import sys
 
 UNIT = "sky130_fd_pr__cap_mim_m3_1 w=8 l=8"
-BRIDGE_L = 8.35
+BRIDGE_L = 8.06
 DUMMIES = 36
 
 # plate, top-side node, units
@@ -39,8 +39,8 @@ def netlist():
 
     lines += [
         "* bridge",
-        f"xcb top x sky130_fd_pr__cap_mim_m3_1 w=8 l={BRIDGE_L:.2f}"
-        "   $ one unit plus 1/31 of the stray on x",
+        f"xcb top x sky130_fd_pr__cap_mim_m3_1 w=8 l={BRIDGE_L:.3f}"
+        "   $ one unit plus 1/31 of x to ground less x to top, from the weights bench",
         "",
         "* dummy ring, both plates grounded",
     ]
