@@ -12,14 +12,15 @@ if {![regexp -line {^xcb top x \S+ w=([0-9.]+) l=([0-9.]+)} $text -> bridge_w br
 }
 
 # floorplan, top row first: D dummy, B bridge, digits the bit of the sub-array in that half
-# MSB sub-array in rows 1 to 4 and LSB sub-array in rows 5 to 8, the two halves mirror images.
-# The single units and the bridge take the four centre slots.
+# MSB sub-array in rows 1 to 4 and LSB sub-array in rows 5 to 8, each point-symmetric about its
+# own centre but for bl1. The bridge sits at the far end of row 5 from the LSB bars, so that no
+# bottom-plate track runs under its x plate (0.25 fF to x for each track that did).
 set floorplan {
     "DDDDDDDDDD"
-    "D34411443D"
+    "D34441431D"
     "D43422434D"
     "D43422434D"
-    "D3440B443D"
+    "DB3404443D"
     "D3440e443D"
     "D43422434D"
     "D43422434D"
@@ -29,13 +30,18 @@ set floorplan {
 set msb_nets {4 bm4 3 bm3 2 bm2 1 bm1 0 bm0 e be}
 set lsb_nets {4 bl4 3 bl3 2 bl2 1 bl1 0 bl0}
 
-# MSB tracks, one per unit, from the row centre outwards: -0.25 +0.25 -0.75 +0.75 ... um.
-# Every track runs the whole row, so each plate collects the same stray to top for each unit it owns.
-set msb_tracks {
+# Tracks under each row, one per unit, from the row centre outwards: -0.25 +0.25 -0.75 +0.75 ... um.
+# Every track runs the whole row, so each plate collects the same stray for each unit it owns.
+# VSS marks a spare place.
+set tracks {
     1 {bm3 bm3 bm1 bm1 bm4 bm4 bm4 bm4}
     2 {bm2 bm2 bm3 bm3 bm4 bm4 bm4 bm4}
     3 {bm4 bm4 bm4 bm4 bm3 bm3 bm2 bm2}
     4 {bm4 bm4 bm4 bm4 bm0 be bm3 bm3}
+    5 {bl4 bl4 bl4 bl4 bl0 VSS bl3 bl3}
+    6 {bl4 bl4 bl4 bl4 bl3 bl3 bl2 bl2}
+    7 {bl2 bl2 bl3 bl3 bl4 bl4 bl4 bl4}
+    8 {bl3 bl3 bl1 bl1 bl4 bl4 bl4 bl4}
 }
 
 # grid and kit unit geometry in um, from the origin of an unmirrored unit
@@ -59,13 +65,11 @@ set bus_hi {2.9 3.7}
 set shield_m3 {1.2 3.0}
 set strap_half 0.5
 set strap_reach 1.0
-set msb_track_pitch 0.5
-set lsb_track_pitch 0.6
+set track_pitch 0.5
 set track_half 0.15
 set bar_half 0.4
 set bar_pitch 1.4
 set bar_clear 2.2
-set join_pitch 0.8
 set edge 1.8
 set tap_y 0.8
 
@@ -153,11 +157,13 @@ for {set row 0} {$row < 10} {incr row} {
     }
 }
 select clear
+if {$bridge_column != 1} { error "the gap below the bridge is drawn for a bridge in column 1" }
 
 # Plates are widened into the column gaps, leaving a 0.4 um slot, so that the bottom-plate tracks
-# cross the gaps under metal 3.
+# cross the gaps under metal 3. The plates beside the bridge, which no track passes, are left as drawn.
 for {set row 1} {$row <= 8} {incr row} {
     for {set column 0} {$column < 9} {incr column} {
+        if {$slot($column,$row) eq "B" || $slot([expr {$column + 1}],$row) eq "B"} continue
         set y1 [expr {[row_y $row] - $plate_half_h}]
         set y2 [expr {[row_y $row] + $plate_half_h}]
         set x1 [expr {[col_x $column] + $plate_half_w}]
@@ -186,7 +192,7 @@ for {set row 0} {$row <= $bridge_row - 1} {incr row} {
     set hi_pieces [list $bus_x1 $bus_x2]
     if {$row == $bridge_row - 1} {
         lappend cuts $bridge_x
-        set hi_pieces [list $bus_x1 [expr {$bridge_x - $strap_half - 0.5}] [expr {$bridge_x + $strap_half + 0.5}] $bus_x2]
+        set hi_pieces [list [expr {$bridge_x + $strap_half + 0.5}] $bus_x2]
     } else {
         lappend cuts [expr {$bus_x1 + $strap_half}] [expr {$bus_x2 - $strap_half}]
     }
@@ -214,11 +220,14 @@ for {set row 0} {$row <= $bridge_row - 1} {incr row} {
     }
 }
 
-# LSB gaps hold one x bus and no VSS, which keeps x light, and the last one only a bus beside row 8.
-# The bus is kept under 3 um wide, so that the wide-metal spacing rule (met4.5a) stays out of play.
+# LSB gaps hold the same two buses, joined at the ends, and no VSS, which keeps x light
 for {set row $bridge_row} {$row < 9} {incr row} {
-    set y2 [expr {$row == 8 ? [lindex $bus_lo 1] : [lindex $bus_lo 0] + 2.9}]
-    rect m4 $bus_x1 [gap_y $row [lindex $bus_lo 0]] $bus_x2 [gap_y $row $y2]
+    foreach bus [list $bus_lo $bus_hi] {
+        rect m4 $bus_x1 [gap_y $row [lindex $bus 0]] $bus_x2 [gap_y $row [lindex $bus 1]]
+    }
+    foreach x [list $bus_x1 [expr {$bus_x2 - 2 * $strap_half}]] {
+        rect m4 $x [gap_y $row [lindex $bus_lo 0]] [expr {$x + 2 * $strap_half}] [gap_y $row [lindex $bus_hi 1]]
+    }
 }
 
 # straps from every top electrode into the nearest bus above and below
@@ -279,104 +288,72 @@ for {set column 0} {$column < 10} {incr column} {
     rect m2 [expr {$x - 0.5}] $y [expr {$x + 0.5}] [row_y 0]
 }
 
-# bottom-plate bars on metal 3 beside the array: MSB to the bottom edge on the left,
-# LSB on both sides, joined above the top edge
+# bottom plates: bars on metal 3 beside the array, MSB on the left down to the bottom edge,
+# LSB on the right up to the top edge
 set index 0
 foreach {code net} $msb_nets {
     set bar_x($net) [expr {[col_x 0] - $plate_half_w - $bar_clear - $index * $bar_pitch}]
-    set bar_top($net) $bottom_y
+    set bar_end($net) $bottom_y
+    set track_end($net) [col_x 9]
     incr index
 }
 set index 0
 foreach {code net} $lsb_nets {
-    set left_x($net) [expr {[col_x 0] - $plate_half_w - $bar_clear - $index * $bar_pitch}]
-    set right_x($net) [expr {[col_x 9] + $plate_half_w + $bar_clear + $index * $bar_pitch}]
-    set join_y($net) [expr {$top_y + 0.5 + $index * $join_pitch}]
-    set left_bottom($net) $top_y
-    set right_bottom($net) $top_y
+    set bar_x($net) [expr {[col_x 9] + $plate_half_w + $bar_clear + $index * $bar_pitch}]
+    set bar_end($net) $top_y
+    set track_end($net) [col_x 0]
     incr index
 }
-set track_end [col_x 9]
 
-# MSB: each unit on a track of its own that runs from its bar under the whole row
-foreach {row nets} $msb_tracks {
+# each unit on a metal 2 track of its own that runs from its bar under the whole row;
+# VSS tracks tied to the dummies at both ends fill a spare place and guard the outermost
+# tracks, which took several times the stray of the inner ones
+foreach {row nets} $tracks {
+    set codes [expr {$row < $bridge_row ? $msb_nets : $lsb_nets}]
     set offsets {}
-    foreach net $nets {
-        set level [expr {[llength $offsets] / 2 + 1}]
+    foreach net [concat $nets VSS VSS] {
+        set level [expr {[llength $offsets] / 2}]
         set sign [expr {[llength $offsets] % 2 ? 1 : -1}]
-        lappend offsets [expr {$sign * ($level - 0.5) * $msb_track_pitch}]
+        lappend offsets [expr {$sign * ($level + 0.5) * $track_pitch}]
     }
-    foreach {code net} $msb_nets {
+    foreach {code net} [concat $codes {V VSS}] {
         set columns {}
         for {set column 1} {$column <= 8} {incr column} {
             if {$slot($column,$row) eq $code} { lappend columns $column }
         }
-        set mine [lsearch -all $nets $net]
-        if {[llength $mine] != [llength $columns]} {
+        set mine [lsearch -all [concat $nets VSS VSS] $net]
+        if {$net ne "VSS" && [llength $mine] != [llength $columns]} {
             error "row $row: [llength $columns] units of $net but [llength $mine] tracks"
         }
-        foreach column $columns track $mine {
+        foreach track $mine {
             set y [expr {[row_y $row] + [lindex $offsets $track]}]
+            if {$net eq "VSS"} {
+                set x1 [expr {$row == $bridge_row ? [col_x [expr {$bridge_column + 1}]] : [col_x 0]}]
+                rect m2 $x1 [expr {$y - $track_half}] [col_x 9] [expr {$y + $track_half}]
+                if {$row != $bridge_row} { via2_at 0 $y }
+                via2_at 9 $y
+                continue
+            }
+            set column [lindex $columns [lsearch $mine $track]]
             via2_at $column $y
             set x $bar_x($net)
             square via2 $x $y 0.14
-            rect m2 [expr {$x - $bar_half}] [expr {$y - $track_half}] $track_end [expr {$y + $track_half}]
-            set bar_top($net) [expr {max($bar_top($net), $y + 0.3)}]
-        }
-    }
-}
-
-# The outermost tracks of a row took several times the stray of the inner ones, so a VSS track
-# tied to the dummies at both ends runs beyond them on either side.
-set guard [expr {4.5 * $msb_track_pitch}]
-foreach {row nets} $msb_tracks {
-    foreach y [list [expr {[row_y $row] - $guard}] [expr {[row_y $row] + $guard}]] {
-        rect m2 [col_x 0] [expr {$y - $track_half}] $track_end [expr {$y + $track_half}]
-        via2_at 0 $y
-        via2_at 9 $y
-    }
-}
-
-# LSB: each half row leaves on the near side, one track a plate
-foreach row {5 6 7 8} {
-    foreach half {left right} {
-        set track 0
-        foreach {code net} $lsb_nets {
-            set columns {}
-            foreach column [expr {$half eq "left" ? {1 2 3 4} : {5 6 7 8}}] {
-                if {$slot($column,$row) eq $code} { lappend columns $column }
-            }
-            if {$columns eq {}} continue
-            set offset [expr {(($track + 1) / 2) * ($track % 2 ? 1 : -1) * $lsb_track_pitch}]
-            set y [expr {[row_y $row] + $offset}]
-            incr track
-            foreach column $columns { via2_at $column $y }
-            if {$half eq "left"} {
-                set x $left_x($net)
-                set far [lindex [span [lindex $columns end] $via2_x1 $via2_x2] 1]
-                rect m2 [expr {$x - $bar_half}] [expr {$y - $track_half}] [expr {$far + 0.1}] [expr {$y + $track_half}]
-                set left_bottom($net) [expr {min($left_bottom($net), $y - 0.3)}]
+            set end $track_end($net)
+            if {$row == $bridge_row} { set end [expr {[col_x [expr {$bridge_column + 1}]] - 3.0}] }
+            lassign [lsort -real [list [expr {$x - $bar_half}] [expr {$x + $bar_half}] $end]] x1 _ x2
+            rect m2 $x1 [expr {$y - $track_half}] $x2 [expr {$y + $track_half}]
+            if {$row < $bridge_row} {
+                set bar_end($net) [expr {max($bar_end($net), $y + 0.3)}]
             } else {
-                set x $right_x($net)
-                set far [lindex [span [lindex $columns 0] $via2_x1 $via2_x2] 0]
-                rect m2 [expr {$far - 0.1}] [expr {$y - $track_half}] [expr {$x + $bar_half}] [expr {$y + $track_half}]
-                set right_bottom($net) [expr {min($right_bottom($net), $y - 0.3)}]
+                set bar_end($net) [expr {min($bar_end($net), $y - 0.3)}]
             }
-            square via2 $x $y 0.14
         }
     }
 }
-
-foreach {code net} $msb_nets {
-    rect m3 [expr {$bar_x($net) - $bar_half}] $bottom_y [expr {$bar_x($net) + $bar_half}] $bar_top($net)
-}
-foreach {code net} $lsb_nets {
-    set y $join_y($net)
-    foreach x [list $left_x($net) $right_x($net)] bottom [list $left_bottom($net) $right_bottom($net)] {
-        rect m3 [expr {$x - $bar_half}] $bottom [expr {$x + $bar_half}] [expr {$y + 0.3}]
-        square via2 $x $y 0.14
-    }
-    rect m2 [expr {$left_x($net) - $bar_half}] [expr {$y - $track_half}] [expr {$right_x($net) + $bar_half}] [expr {$y + $track_half}]
+foreach {code net} [concat $msb_nets $lsb_nets] {
+    set y [expr {[string match bm* $net] || $net eq "be" ? $bottom_y : $top_y}]
+    lassign [lsort -real [list $y $bar_end($net)]] y1 y2
+    rect m3 [expr {$bar_x($net) - $bar_half}] $y1 [expr {$bar_x($net) + $bar_half}] $y2
 }
 
 # ports, in the order of the schematic
@@ -388,7 +365,7 @@ foreach {code net} $msb_nets {
     incr index
 }
 foreach {code net} $lsb_nets {
-    pin $net m3 $left_x($net) $join_y($net) $index
+    pin $net m3 $bar_x($net) [expr {$top_y - 0.5}] $index
     incr index
 }
 pin VSS m4 [top_x 0] [row_y 0] $index

@@ -4,7 +4,7 @@
 import sys
 
 UNIT = "sky130_fd_pr__cap_mim_m3_1 w=8 l=8"
-BRIDGE_L = 8.06
+BRIDGE_L = 8.10
 DUMMIES = 36
 
 # plate, top-side node, units
