@@ -57,6 +57,7 @@ set strip_x2 4.91
 set via2_x1 3.45
 set via2_x2 3.73
 set slot_width 0.4
+set side_wing 0.3
 
 # row gaps, measured up from the lower plate edge: bus, VSS strip, bus
 set bus_lo {0.5 1.3}
@@ -160,15 +161,21 @@ select clear
 if {$bridge_column != 1} { error "the gap below the bridge is drawn for a bridge in column 1" }
 
 # Plates are widened into the column gaps, leaving a 0.4 um slot, so that the bottom-plate tracks
-# cross the gaps under metal 3. The plates beside the bridge, which no track passes, are left as drawn.
+# cross the gaps under metal 3. The bridge, which no track passes, is left as drawn, and its
+# neighbour gets a 0.3 um wing only: a full one took 0.05 fF to top from the bridge electrode.
 for {set row 1} {$row <= 8} {incr row} {
     for {set column 0} {$column < 9} {incr column} {
-        if {$slot($column,$row) eq "B" || $slot([expr {$column + 1}],$row) eq "B"} continue
+        set right [expr {$column + 1}]
         set y1 [expr {[row_y $row] - $plate_half_h}]
         set y2 [expr {[row_y $row] + $plate_half_h}]
         set x1 [expr {[col_x $column] + $plate_half_w}]
-        set x2 [expr {[col_x [expr {$column + 1}]] - $plate_half_w}]
+        set x2 [expr {[col_x $right] - $plate_half_w}]
         set wing [expr {($x2 - $x1 - $slot_width) / 2}]
+        if {$slot($column,$row) eq "B" || $slot($right,$row) eq "B"} {
+            if {$slot($column,$row) ne "B" && $slot($column,$row) ne "D"} { rect m3 $x1 $y1 [expr {$x1 + $side_wing}] $y2 }
+            if {$slot($right,$row) ne "B" && $slot($right,$row) ne "D"} { rect m3 [expr {$x2 - $side_wing}] $y1 $x2 $y2 }
+            continue
+        }
         rect m3 $x1 $y1 [expr {$x1 + $wing}] $y2
         rect m3 [expr {$x2 - $wing}] $y1 $x2 $y2
     }
