@@ -12,19 +12,19 @@ if {![regexp -line {^xcb top x \S+ w=([0-9.]+) l=([0-9.]+)} $text -> bridge_w br
 }
 
 # floorplan, top row first: D dummy, B bridge, digits the bit of the sub-array in that half
-# MSB sub-array in rows 1 to 4 and LSB sub-array in rows 5 to 8, each point-symmetric about its
-# own centre but for bl1. The bridge sits at the far end of row 5 from the LSB bars, so that no
-# bottom-plate track runs under its x plate (0.25 fF to x for each track that did).
+# MSB sub-array in rows 1 to 4 and LSB sub-array in rows 5 to 8, every group point-symmetric
+# about the centre of its half but bl1, whose place goes to bl0 and the bridge. The bridge sits
+# at the far end of row 5 from the LSB bars, so that no bottom-plate track runs under its x plate.
 set floorplan {
     "DDDDDDDDDD"
     "D34441431D"
     "D43422434D"
     "D43422434D"
     "DB3404443D"
-    "D3440e443D"
-    "D43422434D"
-    "D43422434D"
-    "D34411443D"
+    "D34422443D"
+    "D43401434D"
+    "D4341e434D"
+    "D34422443D"
     "DDDDDDDDDD"
 }
 set msb_nets {4 bm4 3 bm3 2 bm2 1 bm1 0 bm0 e be}
@@ -34,10 +34,10 @@ set lsb_nets {4 bl4 3 bl3 2 bl2 1 bl1 0 bl0}
 # Every track runs the whole row, so each plate collects the same stray for each unit it owns.
 # VSS marks a spare place.
 set tracks {
-    1 {bm3 bm3 bm1 bm1 bm4 bm4 bm4 bm4}
-    2 {bm2 bm2 bm3 bm3 bm4 bm4 bm4 bm4}
-    3 {bm4 bm4 bm4 bm4 bm3 bm3 bm2 bm2}
-    4 {bm4 bm4 bm4 bm4 bm0 be bm3 bm3}
+    1 {bm3 bm3 bm2 bm2 bm4 bm4 bm4 bm4}
+    2 {bm1 be bm3 bm3 bm4 bm4 bm4 bm4}
+    3 {bm4 bm4 bm4 bm4 bm3 bm3 bm0 bm1}
+    4 {bm4 bm4 bm4 bm4 bm2 bm2 bm3 bm3}
     5 {bl4 bl4 bl4 bl4 bl0 VSS bl3 bl3}
     6 {bl4 bl4 bl4 bl4 bl3 bl3 bl2 bl2}
     7 {bl2 bl2 bl3 bl3 bl4 bl4 bl4 bl4}
