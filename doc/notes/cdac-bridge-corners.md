@@ -14,6 +14,6 @@ The LSB gaps now hold two x buses and no VSS strip, and only the gap between the
 
 | Corner | LSB sub-array | carry_dnl_lsb |
 |---|---|---|
-| tt | 31.00 LSB | 0.010 |
-| ss_cold | 31.04 LSB | -0.039 |
-| ff_hot | 30.95 LSB | 0.054 |
+| tt | 31.00 LSB | 0.006 |
+| ss_cold | 31.04 LSB | -0.035 |
+| ff_hot | 30.95 LSB | 0.057 |
