@@ -70,7 +70,7 @@ CROSSING_CORNERS = $(shell python3 scripts/crossings.py --config $(CROSSING_CONF
 
 # a failing bench must not stop the record, so the exit status is kept for
 # the script instead of ending the recipe
-crossings: cosim
+crossings: cosim layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	status=0; signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) \
