@@ -38,6 +38,15 @@ ARCHITECTURE = [
     ("convert.top_max_v", None, "vdd", "V", "Sampling and the split array"),
 ]
 
+# limits on the size of a signed figure, either sign, with the reason for the number
+# (figure, greatest, unit, section, reason)
+MAGNITUDES = [
+    # 0.25 LSB at VIN is 293 uV, and the least alpha (0.827 at ff_hot, noise bench) brings
+    # it to 242 uV at the preamplifier input, where the recovery bench measures
+    ("recovery.recovery_error_uv", 240, "uV", "Conversion timing",
+     "0.25 LSB times the least alpha"),
+]
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_ITEM = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=(\S+)")
 RANGE = re.compile(rf"({NUMBER})\.\.({NUMBER})")
@@ -58,6 +67,7 @@ class Requirement:
     source: str
     from_row: bool = False
     stretch: bool = False
+    magnitude: bool = False
 
     def bounds(self, corner):
         def resolve(bound):
@@ -67,10 +77,17 @@ class Requirement:
 
         return resolve(self.least), resolve(self.greatest)
 
+    def margin(self, value, corner):
+        """Distance of a value inside this limit at a corner, negative outside it."""
+        least, greatest = self.bounds(corner)
+        return margin(abs(value) if self.magnitude else value, least, greatest)
+
     def limit_text(self):
         least = self.least
         greatest = "VDD" if self.greatest == "vdd" else self.greatest
         unit = f" {self.unit}" if self.unit and self.greatest != "vdd" else ""
+        if self.magnitude:
+            return f"magnitude at most {greatest}{unit}"
         if least is not None and greatest is not None:
             return f"{least} to {greatest}{unit}"
         if least is not None:
@@ -152,6 +169,17 @@ def pick_requirements(rows, benches):
                 greatest=greatest,
                 unit=unit,
                 source=f"sar_adc architecture, {section}",
+            ))
+    for figure, greatest, unit, section, reason in MAGNITUDES:
+        if figure.split(".")[0] in benches:
+            chosen.append(Requirement(
+                name=figure,
+                figure=figure,
+                least=None,
+                greatest=greatest,
+                unit=unit,
+                source=f"sar_adc architecture, {section} ({reason})",
+                magnitude=True,
             ))
     return chosen, skipped
 
@@ -285,11 +313,14 @@ def margin(value, least, greatest):
     return min(margins)
 
 
-def worst(values, least, greatest):
+def worst(values, least, greatest, magnitude=False):
     """The value nearest its limit or farthest outside it; the first on a tie."""
+    def distance(value):
+        return margin(abs(value) if magnitude else value, least, greatest)
+
     chosen = None
     for value in values:
-        if chosen is None or margin(value, least, greatest) < margin(chosen, least, greatest):
+        if chosen is None or distance(value) < distance(chosen):
             chosen = value
     return chosen
 
@@ -314,8 +345,8 @@ def judge(record):
                     record.failures.append(
                         f"{requirement.name} ({requirement.figure}) not measured at {name}")
                 continue
-            value = worst(values, least, greatest)
-            if margin(value, least, greatest) >= 0:
+            value = worst(values, least, greatest, requirement.magnitude)
+            if requirement.margin(value, corner) >= 0:
                 verdicts[(requirement.name, name)] = ("met", value)
                 continue
             verdicts[(requirement.name, name)] = ("missed", value)
@@ -377,8 +408,7 @@ def requirement_table(record, verdicts):
                 cells.append(state)
             else:
                 cells.append(f"{state} {number_text(value)}")
-                least, greatest = requirement.bounds(corner)
-                judged.append((margin(value, least, greatest), value, corner["name"]))
+                judged.append((requirement.margin(value, corner), value, corner["name"]))
         worst_cell = ""
         if judged:
             lowest = min(judged, key=lambda item: item[0])

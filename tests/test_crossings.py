@@ -13,18 +13,18 @@ CONFIG = CASES / "config.toml"
 BENCHES = ["startup", "bias", "convert"]
 
 
-def run_case(name, tmp_path):
+def run_case(name, tmp_path, benches=BENCHES):
     # signoff sim leaves one run.log for each bench and corner that gave figures;
     # their text is not read, so empty ones are made here
     run = tmp_path / name
     shutil.copytree(CASES / name, run)
     for line in (run / "sim.log").read_text().splitlines():
         words = line.split(" ")
-        if len(words) > 2 and words[0] in BENCHES and words[1].endswith(":"):
+        if len(words) > 2 and words[0] in benches and words[1].endswith(":"):
             folder = run / "sim" / "spec" / words[0] / words[1][:-1]
             folder.mkdir(parents=True, exist_ok=True)
             (folder / "run.log").write_text("")
-    record, verdicts = crossings.build_record(CONFIG, run, BENCHES)
+    record, verdicts = crossings.build_record(CONFIG, run, benches)
     text = crossings.write_record(record, verdicts, "config.toml")
     return record, verdicts, text
 
@@ -111,6 +111,35 @@ def test_worst_of_several_values(tmp_path, case):
            "| missed 3 | met 0 | 3 at slow_hot |" in text.splitlines()
 
 
+def test_recovery_error_at_its_limit(tmp_path):
+    record, verdicts, text = run_case("recovery_inside", tmp_path, ["recovery"])
+
+    assert record.failures == []
+    assert verdicts[("recovery.recovery_error_uv", "slow_hot")] == ("met", 240)
+    assert verdicts[("recovery.recovery_error_uv", "fast_cold")] == ("met", -240)
+    assert verdicts[("recovery.wrong_decisions", "slow_hot")] == ("met", 0)
+    assert "| recovery.recovery_error_uv | magnitude at most 240 uV " \
+           "| sar_adc architecture, Conversion timing (0.25 LSB times the least alpha) " \
+           "| met 240 | met -240 | 240 at slow_hot |" in text.splitlines()
+
+
+def test_recovery_error_past_its_limit(tmp_path):
+    record, verdicts, text = run_case("recovery_outside", tmp_path, ["recovery"])
+
+    assert verdicts[("recovery.recovery_error_uv", "slow_hot")] == ("missed", -240.5)
+    assert verdicts[("recovery.recovery_error_uv", "fast_cold")] == ("missed", 240.5)
+    assert record.failures == [
+        "recovery.recovery_error_uv missed at slow_hot: -240.5 uV against magnitude at most 240 uV",
+        "recovery.recovery_error_uv missed at fast_cold: 240.5 uV against magnitude at most 240 uV",
+    ]
+
+
+@pytest.mark.parametrize("values", [[-300.0, 250.0], [250.0, -300.0]])
+def test_worst_magnitude_of_either_sign(values):
+    assert crossings.worst(values, None, 240, magnitude=True) == -300.0
+    assert crossings.worst(values, None, 240) == 250.0
+
+
 @pytest.mark.parametrize("values", [[1.0, 3.0, 2.0], [3.0, 2.0, 1.0]])
 def test_worst_under_a_greatest(values):
     assert crossings.worst(values, None, 2.5) == 3.0
@@ -128,7 +157,7 @@ def test_worst_inside_a_window(values):
 
 def test_every_limit_figure_is_checked_for_its_bench():
     # a limit of the architecture that is not measured is listed once, by the figure check
-    for figure in (limit[0] for limit in crossings.ARCHITECTURE):
+    for figure in (limit[0] for limit in crossings.ARCHITECTURE + crossings.MAGNITUDES):
         bench, name = figure.split(".")
         assert name in crossings.FIGURES[bench]
 

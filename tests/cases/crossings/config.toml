@@ -1,4 +1,4 @@
-# two corners and three benches, for tests/test_crossings.py
+# two corners and four benches, for tests/test_crossings.py
 [[corner]]
 name = "slow_hot"
 process = "ss"
@@ -24,6 +24,10 @@ deck = "benches/startup.sp"
 [[bench]]
 name = "convert"
 deck = "benches/convert.sp"
+
+[[bench]]
+name = "recovery"
+deck = "benches/recovery.sp"
 
 [[spec]]
 name = "bias_startup"
