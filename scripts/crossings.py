@@ -41,8 +41,8 @@ ARCHITECTURE = [
 # limits on the size of a signed figure, either sign, with the reason for the number
 # (figure, greatest, unit, section, reason)
 MAGNITUDES = [
-    # 0.25 LSB at VIN is 293 uV, and the least alpha (0.827 at ff_hot, noise bench) brings
-    # it to 242 uV at the preamplifier input, where the recovery bench measures
+    # 0.25 LSB at VIN is 293 uV, and the least alpha (0.821 at ff_hot_lv, noise bench on the
+    # schematic) brings it to 240 uV at the preamplifier input, where the recovery bench measures
     ("recovery.recovery_error_uv", 240, "uV", "Conversion timing",
      "0.25 LSB times the least alpha"),
 ]
