@@ -19,6 +19,6 @@ The limit is 240 uV at the preamplifier input, which is 0.25 LSB at VIN times th
 | fs_hot_lv | 483.6 | 59.8 |
 | ff_res_high | 11.5 | 5.5 |
 
-The decap has a cost. A trial step also moves the tail and kicks VCM, and VCM now settles from that kick with 1 kOhm and 4.2 pF in place of the gate capacitance alone. The preamplifier testbench (benches/preamp.sp, schematic) gives a time constant of 4.66 ns at tt, 5.32 ns at ss_cold, 4.72 ns at ff_hot and 5.49 ns at fs_hot_lv, against 4.44, 5.17, 4.35 and 5.18 ns without the decap, with the gain unchanged. That budget was already missed, and the item stays open.
+The decap has a cost. A trial step also moves the tail and kicks VCM, and VCM now settles from that kick with 1 kOhm and 4.2 pF in place of the gate capacitance alone. The preamplifier testbench (benches/preamp.sp, schematic) gives a time constant of 4.66 ns at tt, 5.32 ns at ss_cold, 4.72 ns at ff_hot and 5.49 ns at fs_hot_lv, against 4.44, 5.17, 4.35 and 5.18 ns without the decap, with the gain unchanged. That budget was already missed, and the item stays open. With the decap, the offset testbench (benches/offset.sp, schematic) gives a systematic offset of -0.71 mV and a 3 sigma bound of -4.43 mV over its 30 mismatch samples at tt, and the wakeup testbench (benches/wakeup.sp, schematic) a worst error of 1 LSB at tt.
 
 The decap does not make the tail and outputs return faster. In the converter the top plate floats during the conversion, so it does not recover from the pull through 1 kOhm as in the testbench, but follows the tail and outputs by charge sharing until they settle. No testbench measures that case yet. A wider output clamp was tried in a deck that is not kept. It shortened the return but did not remove the error, and it loads outputs whose time constant is already over budget.
