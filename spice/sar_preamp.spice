@@ -11,18 +11,6 @@ xt4 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=
 xp1 outn inp tail VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2.5 nf=10 as=17.4 ad=17.4 ps=122.9 pd=122.9 $ 300 um2 for offset, l for ro
 xp2 outp inn tail VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2.5 nf=10 as=17.4 ad=17.4 ps=122.9 pd=122.9 $ 300 um2 for offset, l for ro
 
-* reference-side decap
-* the pair kicks both inputs as it recovers from an overdrive, so inp carries the MIM area of the
-* array's MSB side; both inputs then settle from the kick with the same time constant
-xdec0 inp VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 8 x 256 um2, as the 32 units of the MSB side
-xdec1 inp VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xdec2 inp VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xdec3 inp VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xdec4 inp VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xdec5 inp VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xdec6 inp VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xdec7 inp VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-
 * loads
 xr1 outn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=95 $ gain over 10, narrow for low cap
 xr2 outp VSS VSS sky130_fd_pr__res_high_po w=0.35 l=95 $ gain over 10, narrow for low cap
