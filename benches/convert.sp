@@ -7,6 +7,7 @@ sar_adc convert: eight dc inputs back to back
 .param tclk={1/6.5e6}
 .param lsb={vref/1024}
 .csparam vhalf={vdd/2}
+.csparam vsupply={vdd}
 .csparam tclk={tclk}
 
 * conversion n starts at 1 us + n * 13 clocks (13 clocks are 2 us)
@@ -30,7 +31,7 @@ vpd pd_src 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 
 .control
 set num_threads=1
-save v(DONE) v(DOUT9) v(DOUT8) v(DOUT7) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0)
+save v(CLK) v(START) v(xadc.top) v(DONE) v(DOUT9) v(DOUT8) v(DOUT7) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0)
 tran 1n 17.1u
 
 compose ideal values 703 4 127 256 511 512 1019 767
@@ -70,6 +71,31 @@ if seen = 8
   echo "max_error_lsb = $&worst"
 else
   echo "convert: only $&seen of 8 conversions finished"
+end
+
+* top plate from the first rising clock edge that sees START
+* the logic outputs are undefined for the first nanoseconds, so that stretch is left out
+let tstart = -1
+let tfirst = -1
+meas tran tstart when v(START)=$&vhalf rise=1
+if tstart > 0
+  meas tran tfirst when v(CLK)=$&vhalf rise=1 td=$&tstart
+end
+if tfirst > 0
+  let top_low = 1e3
+  let top_high = -1e3
+  meas tran top_low min v(xadc.top) from=$&tfirst to=17.1u
+  meas tran top_high max v(xadc.top) from=$&tfirst to=17.1u
+  if (top_low < 1e2) and (top_high > -1e2)
+    let headroom = vsupply - top_high
+    echo "top_min_v = $&top_low"
+    echo "top_max_v = $&top_high"
+    echo "top_headroom_v = $&headroom"
+  else
+    echo "convert: top plate extremes not measured"
+  end
+else
+  echo "convert: no clock edge after START, top plate window not found"
 end
 .endc
 .end
