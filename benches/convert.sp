@@ -31,7 +31,7 @@ vpd pd_src 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 
 .control
 set num_threads=1
-save v(CLK) v(START) v(xadc.top) v(DONE) v(DOUT9) v(DOUT8) v(DOUT7) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0)
+save v(CLK) v(START) v(xadc.top) v(xadc.bm4) v(xadc.smp) v(DONE) v(DOUT9) v(DOUT8) v(DOUT7) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0)
 tran 1n 17.1u
 
 compose ideal values 703 4 127 256 511 512 1019 767
@@ -96,6 +96,39 @@ if tfirst > 0
   end
 else
   echo "convert: no clock edge after START, top plate window not found"
+end
+
+* fall of bm4 in the first trial, from its sampled value
+* the msb trial drives bm4 up and the other plates down, so any fall means the pull-up lost
+let dipmax = -1
+let found = 0
+let k = 0
+repeat 8
+  let k = k + 1
+  let topen = -1
+  if tfirst > 0
+    meas tran topen when v(xadc.smp)=$&vhalf fall=$&k td=$&tfirst
+  end
+  if topen > 0
+    let tend = topen + tclk/2
+    let held = -1
+    let lowest = 1e3
+    meas tran held find v(xadc.bm4) at=$&topen
+    meas tran lowest min v(xadc.bm4) from=$&topen to=$&tend
+    if (held > -1) and (lowest < 1e2)
+      let found = found + 1
+      let dip = 1000*(held - lowest)
+      echo "conversion $&k: bm4 sampled at $&held V, least $&lowest V"
+      if dip > dipmax
+        let dipmax = dip
+      end
+    end
+  end
+end
+if found = 8
+  echo "bm4_dip_mv = $&dipmax"
+else
+  echo "convert: bm4 first trial found in only $&found of 8 conversions"
 end
 .endc
 .end
