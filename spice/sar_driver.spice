@@ -2,31 +2,56 @@
 .subckt sar_driver d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 en VREF VDD VSS bm4 bm3 bm2 bm1 bm0 be bl4 bl3 bl2 bl1 bl0
 
 * enable, delayed two gates so the drivers turn on after the sampling gates open
+* the pull-downs take a third gate, so the pull-up of bm4 never conducts later than they do
 xnen0 en_b en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ minimum, one load
 xpen0 en_b en VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26  $ 2x nmos
-xnen1 en_d en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26   $ drives six nand inputs
+xnen1 en_d en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26   $ six nand inputs and one inverter
 xpen1 en_d en_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94  $ 2x nmos
+xnen2 en_l en_d VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26   $ six nor inputs and the delay
+xpen2 en_l en_d VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94  $ 2x nmos
+
+* soft start of the first trial
+* bm3..be fall through poly resistors (about 9.5 ns at tt) until late rises about 30 ns after the
+* enable and bypasses them for the rest of the conversion. Falling at full speed, these plates
+* dragged bm4 down through the top plate, and the top plate went below VSS.
+xrd en_l soft VSS sky130_fd_pr__res_high_po w=0.35 l=116 $ 116 kohm at tt
+xcd VSS soft VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=8 as=1.45 ad=1.45 ps=10.58 pd=10.58  $ about 0.35 pf in inversion
+xnlt late soft VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ minimum
+xplt late soft VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26  $ 2x nmos
 
 * msb-side plates, both devices off while en is low
-xm4 d10 en_d en_b pg4 ng4 VDD VSS sar_driver_gate
-xm3 d9 en_d en_b pg3 ng3 VDD VSS sar_driver_gate
-xm2 d8 en_d en_b pg2 ng2 VDD VSS sar_driver_gate
-xm1 d7 en_d en_b pg1 ng1 VDD VSS sar_driver_gate
-xm0 d6 en_d en_b pg0 ng0 VDD VSS sar_driver_gate
-xme d5 en_d en_b pge nge VDD VSS sar_driver_gate
+xm4 d10 en_d en_l pg4 ng4 VDD VSS sar_driver_gate_wide
+xm3 d9 en_d en_l pg3 ng3 VDD VSS sar_driver_gate_wide
+xm2 d8 en_d en_l pg2 ng2 VDD VSS sar_driver_gate
+xm1 d7 en_d en_l pg1 ng1 VDD VSS sar_driver_gate
+xm0 d6 en_d en_l pg0 ng0 VDD VSS sar_driver_gate
+xme d5 en_d en_l pge nge VDD VSS sar_driver_gate
 
-xpo4 bm4 pg4 VREF VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58  $ 16 units to 0.25 lsb in 60 ns at ss_cold
-xno4 bm4 ng4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ a third of the pmos, full VDD gate drive
-xpo3 bm3 pg3 VREF VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58      $ halved with the weight
-xno3 bm3 ng3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ halved with the weight
+* bm4 must hold VREF, with only VREF of gate drive, while 16 units fall, hence lvt and 40 um
+xpo4 bm4 pg4 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16  $ lvt needs l of 0.35
+xno4 bm4 ng4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ full VDD gate drive, bm3 holds against it
+
+* bm3 rises as bm4 falls after a 0 in bit 9 and must hold in the same way
+xpo3 bm3 pg3 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58  $ half of bm4
+xno3 bm3s ng3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ halved with the weight
+xrn3 bm3 bm3s VSS sky130_fd_pr__res_high_po w=0.35 l=8.1 $ 9.0 kohm at tt
+xnb3 bm3 late bm3s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ twice the pull-down
 xpo2 bm2 pg2 VREF VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58  $ halved with the weight
-xno2 bm2 ng2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ halved with the weight
+xno2 bm2s ng2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ halved with the weight
+xrn2 bm2 bm2s VSS sky130_fd_pr__res_high_po w=0.35 l=16.9 $ 17.8 kohm at tt
+xnb2 bm2 late bm2s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ twice the pull-down
 xpo1 bm1 pg1 VREF VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 as=0.218 ad=0.218 ps=2.08 pd=2.08  $ halved with the weight
-xno1 bm1 ng1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ minimum
+xno1 bm1s ng1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ minimum
+xrn1 bm1 bm1s VSS sky130_fd_pr__res_high_po w=0.35 l=35.6 $ 36.4 kohm at tt
+xnb1 bm1 late bm1s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26  $ twice the pull-down
 xpo0 bm0 pg0 VREF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ minimum, one unit
-xno0 bm0 ng0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ minimum, one unit
+xno0 bm0s ng0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ minimum, one unit
+xrn0 bm0 bm0s VSS sky130_fd_pr__res_high_po w=0.35 l=74.5 $ 75 kohm at tt
+xnb0 bm0 late bm0s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26  $ twice the pull-down
 xpoe be pge VREF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ as bm0
-xnoe be nge VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ as bm0
+xnoe bes nge VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ as bm0
+xrne be bes VSS sky130_fd_pr__res_high_po w=0.35 l=74.5 $ as bm0
+xnbe be late bes VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26  $ as bm0
 
 * lsb-side plates, always driven
 * sized as the msb side: a 16-unit plate must settle in 60 ns whatever its weight at the top
@@ -49,6 +74,18 @@ xpd ng en_b n2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.
 xnc ng d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ minimum
 xnd ng en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ minimum
 .ends sar_driver_gate
+
+* gate signals of bm4 and bm3, nand widened for their lvt pull-ups (up to 0.14 pf)
+.subckt sar_driver_gate_wide d en en_b pg ng VDD VSS
+xpa pg d VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpb pg en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xna pg d n1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ stacked pair, turns the pull-up on
+xnb n1 en VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ stacked pair, turns the pull-up on
+xpc n2 d VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26  $ stacked pair, doubled
+xpd ng en_b n2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26  $ stacked pair, doubled
+xnc ng d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ minimum
+xnd ng en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ minimum
+.ends sar_driver_gate_wide
 
 * lsb-side driver: d inverted at VDD, then an inverter from VREF
 .subckt sar_driver_lsb16 d plate VREF VDD VSS
