@@ -11,11 +11,11 @@ xnen2 en_l en_d VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 
 xpen2 en_l en_d VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94  $ 2x nmos
 
 * soft start of the first trial
-* bm3..be fall through poly resistors (about 9.5 ns at tt) until late rises about 30 ns after the
+* bm3..be fall through poly resistors (about 13 ns at tt) until late rises about 40 ns after the
 * enable and bypasses them for the rest of the conversion. Falling at full speed, these plates
 * dragged bm4 down through the top plate, and the top plate went below VSS.
 xrd en_l soft VSS sky130_fd_pr__res_high_po w=0.35 l=116 $ 116 kohm at tt
-xcd VSS soft VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=8 as=1.45 ad=1.45 ps=10.58 pd=10.58  $ about 0.35 pf in inversion
+xcd VSS soft VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=8 as=2.03 ad=2.03 ps=14.58 pd=14.58  $ about 0.5 pf in inversion
 xnlt late soft VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ minimum
 xplt late soft VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26  $ 2x nmos
 
@@ -34,23 +34,23 @@ xno4 bm4 ng4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 
 * bm3 rises as bm4 falls after a 0 in bit 9 and must hold in the same way
 xpo3 bm3 pg3 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58  $ half of bm4
 xno3 bm3s ng3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ halved with the weight
-xrn3 bm3 bm3s VSS sky130_fd_pr__res_high_po w=0.35 l=8.1 $ 9.0 kohm at tt
+xrn3 bm3 bm3s VSS sky130_fd_pr__res_high_po w=0.35 l=11.7 $ 12.6 kohm at tt
 xnb3 bm3 late bm3s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ twice the pull-down
 xpo2 bm2 pg2 VREF VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58  $ halved with the weight
 xno2 bm2s ng2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ halved with the weight
-xrn2 bm2 bm2s VSS sky130_fd_pr__res_high_po w=0.35 l=16.9 $ 17.8 kohm at tt
+xrn2 bm2 bm2s VSS sky130_fd_pr__res_high_po w=0.35 l=24.1 $ 24.9 kohm at tt
 xnb2 bm2 late bm2s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ twice the pull-down
 xpo1 bm1 pg1 VREF VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 as=0.218 ad=0.218 ps=2.08 pd=2.08  $ halved with the weight
 xno1 bm1s ng1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ minimum
-xrn1 bm1 bm1s VSS sky130_fd_pr__res_high_po w=0.35 l=35.6 $ 36.4 kohm at tt
+xrn1 bm1 bm1s VSS sky130_fd_pr__res_high_po w=0.35 l=50.2 $ 50.9 kohm at tt
 xnb1 bm1 late bm1s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26  $ twice the pull-down
 xpo0 bm0 pg0 VREF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ minimum, one unit
 xno0 bm0s ng0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ minimum, one unit
-xrn0 bm0 bm0s VSS sky130_fd_pr__res_high_po w=0.35 l=74.5 $ 75 kohm at tt
+xrn0 bm0 bm0s VSS sky130_fd_pr__res_high_po w=0.35 l=104.6 $ 105 kohm at tt
 xnb0 bm0 late bm0s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26  $ twice the pull-down
 xpoe be pge VREF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ as bm0
 xnoe bes nge VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ as bm0
-xrne be bes VSS sky130_fd_pr__res_high_po w=0.35 l=74.5 $ as bm0
+xrne be bes VSS sky130_fd_pr__res_high_po w=0.35 l=104.6 $ as bm0
 xnbe be late bes VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26  $ as bm0
 
 * lsb-side plates, always driven
