@@ -12,14 +12,14 @@ x1 pd vbp vdd1 0 sar_bias
 .nodeset v(vbp)={vdd - 1.2} v(x1.vbn)=0.6
 
 * preamp tail gates
-xta tail vbp vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xtb tail vbp vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xtc tail vbp vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xtd tail vbp vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xta tail vbp vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xtb tail vbp vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xtc tail vbp vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xtd tail vbp vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
 vtail tail 0 {vcm}
 
 * mirror load that reads the current
-xm sense vbp vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xm sense vbp vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
 vsense sense 0 {vcm}
 
 .control

@@ -5,8 +5,9 @@ xpdp pdb pd VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps
 xpdn pdb pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
 
 * pmos mirror
-xp1 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matches preamp tail unit
-xp2 vbn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 1:1 with xp1
+* wide unit, so that vbp and the preamplifier tail keep 100 mV above saturation at 1.62 V and -40 C
+xp1 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ matches preamp tail unit
+xp2 vbn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ 1:1 with xp1
 
 * nmos pair, 4:1 with source resistor
 xn1 vbn vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ sets gm, long for matching

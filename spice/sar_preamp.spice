@@ -1,10 +1,10 @@
 .subckt sar_preamp inp inn outp outn vbp pd VDD VSS
 
 * tail, 4 x bias unit
-xt1 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ same unit as the bias diode
-xt2 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ same unit as the bias diode
-xt3 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ same unit as the bias diode
-xt4 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ same unit as the bias diode
+xt1 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ same unit as the bias diode
+xt2 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ same unit as the bias diode
+xt3 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ same unit as the bias diode
+xt4 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ same unit as the bias diode
 
 * input pair
 * bulk tied to VDD on purpose: the body effect keeps the tail high enough at ff_hot for the outputs to stay in saturation
@@ -22,7 +22,7 @@ xcl2 outn outn outp VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.
 
 * partial current sinks
 * the sinks take half of the branch current out of the loads, which lowers the output common mode for the same load resistance; they track vbp
-xref nb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ quarter of a bias unit
+xref nb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ quarter of a bias unit, l=4 so that nb settles quickly after pd
 xnd nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit, long for low noise
 xs1a outn nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
 xs1b outn nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
