@@ -16,6 +16,7 @@ xta tail vbp vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=24 l=2 as=6.96 ad=6.96 ps=48.58
 xtb tail vbp vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
 xtc tail vbp vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
 xtd tail vbp vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xte tail vbp vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
 vtail tail 0 {vcm}
 
 * mirror load that reads the current

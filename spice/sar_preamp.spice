@@ -1,10 +1,11 @@
 .subckt sar_preamp inp inn outp outn vbp pd VDD VSS
 
-* tail, 4 x bias unit
+* tail, 5 x bias unit
 xt1 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ same unit as the bias diode
 xt2 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ same unit as the bias diode
 xt3 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ same unit as the bias diode
 xt4 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ same unit as the bias diode
+xt5 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ same unit as the bias diode
 
 * input pair
 * bulk tied to VDD on purpose: the body effect keeps the tail high enough at ff_hot for the outputs to stay in saturation
@@ -12,8 +13,8 @@ xp1 outn inp tail VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2.5 nf=10 as=17.4 ad=1
 xp2 outp inn tail VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2.5 nf=10 as=17.4 ad=17.4 ps=122.9 pd=122.9 $ 300 um2 for offset, l for ro
 
 * loads
-xr1 outn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=95 $ gain over 10, narrow for low cap
-xr2 outp VSS VSS sky130_fd_pr__res_high_po w=0.35 l=95 $ gain over 10, narrow for low cap
+xr1 outn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=66 $ gain over 10, narrow for low cap
+xr2 outp VSS VSS sky130_fd_pr__res_high_po w=0.35 l=66 $ gain over 10, narrow for low cap
 
 * overdrive clamp
 * the clamp limits the differential swing in overdrive, so the loaded input device stays near saturation and the tail node is not left charged high after the overdrive
@@ -28,10 +29,12 @@ xs1a outn nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=
 xs1b outn nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
 xs1c outn nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
 xs1d outn nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
+xs1e outn nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
 xs2a outp nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
 xs2b outp nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
 xs2c outp nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
 xs2d outp nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
+xs2e outp nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
 
 * power-down
 * vbp is pulled to VDD here as well as in the bias block, so the tail is off even with vbp left floating
