@@ -31,7 +31,7 @@ vpd pd_src 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 
 .control
 set num_threads=1
-save v(CLK) v(START) v(xadc.top) v(xadc.bm4) v(xadc.smp) v(DONE) v(DOUT9) v(DOUT8) v(DOUT7) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0)
+save v(CLK) v(START) v(xadc.top) v(xadc.x) v(xadc.bm4) v(xadc.smp) v(DONE) v(DOUT9) v(DOUT8) v(DOUT7) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0)
 tran 1n 17.1u
 
 compose ideal values 703 4 127 256 511 512 1019 767
@@ -93,6 +93,15 @@ if tfirst > 0
     echo "top_headroom_v = $&headroom"
   else
     echo "convert: top plate extremes not measured"
+  end
+
+  * lsb-side top plate, same window
+  let x_low = 1e3
+  meas tran x_low min v(xadc.x) from=$&tfirst to=17.1u
+  if x_low < 1e2
+    echo "x_min_v = $&x_low"
+  else
+    echo "convert: least x not measured"
   end
 else
   echo "convert: no clock edge after START, top plate window not found"
