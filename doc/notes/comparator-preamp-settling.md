@@ -27,4 +27,4 @@ Third attempt, preamplifier testbench, schematic:
 
 The budget is met at tt, ss_cold and ff_hot. Four crossings stay above 4 ns, the worst being 4.72 ns at ss, 1.62 V, 125 C. A sixth tail unit with 63 um loads gave 3.74 ns at ss_cold and 4.56 ns at that crossing, but it left the tail only 95 mV above saturation at sf, 1.62 V, -40 C, under the 100 mV of the bias headroom rule, so five units were kept.
 
-The recovery testbench still makes every decision correctly, with a recovery error of 3.4 uV at tt, 12.1 uV at ss_cold and 1.2 uV at ff_hot. The noise testbench gives 169 uV at VIN at tt, 138 uV at ss_cold and 211 uV at ff_hot, against 270 uV. The power testbench gives 73.6 uW at tt, so the preamplifier now takes about 47 uW against its 36 uW share, with the total still under the 80 uW budget.
+The recovery testbench still makes every decision correctly, with a recovery error of 3.4 uV at tt, 12.1 uV at ss_cold and 1.2 uV at ff_hot. The noise testbench gives 169 uV at VIN at tt, 138 uV at ss_cold and 211 uV at ff_hot, against 270 uV. The offset testbench at tt gives -4.94 mV to 3.30 mV (mean and 3 sigma of 30 samples) and -0.47 mV without mismatch, 5.41 mV of the 7 mV goal. The power testbench gives 73.6 uW at tt, so the preamplifier now takes about 47 uW against its 36 uW share, with the total still under the 80 uW budget.
