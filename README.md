@@ -24,13 +24,16 @@ Every figure below comes from one `signoff run signoff/sar_adc.toml` on the sche
 |---|---|---|---|---|
 | function_tt (convert.max_error_lsb) | at most 2 LSB | 1 LSB | tt | schematic |
 | conversion (convert.max_error_lsb) | at most 2 LSB | 1 LSB | every corner | schematic (the row asks for the extracted array, which is pending) |
-| offset_mismatch (offset.input_offset_mv, 3 sigma of 30 samples) | within 7 mV | -4.43 mV | tt | schematic |
-| offset_systematic (offset.input_offset_mv) | within 7 mV | -0.71 mV | tt | schematic |
-| untrimmed offset goal | at most 7 mV | 5.14 mV | | schematic |
-| wakeup (wakeup.max_error_lsb) | at most 2 LSB | 1 LSB | tt | schematic |
+| offset_mismatch (offset.input_offset_mv, 3 sigma of 30 samples) | within 7 mV | -4.94 mV | tt | schematic |
+| offset_systematic (offset.input_offset_mv) | within 7 mV | -0.47 mV | tt | schematic |
+| untrimmed offset goal | at most 7 mV | 5.41 mV | | schematic |
+| wakeup (wakeup.max_error_lsb) | at most 2 LSB | 1 LSB | ff_hot | schematic |
 | bias_startup (startup.ibias_ratio) | 0.95 to 1.05 | 1.000 | every corner | schematic |
-| powerdown_current (powerdown.current_ua) | at most 5 uA | 0.37 uA | ff_hot | schematic, logic as gate netlist |
-| active_power (power.total_uw) | at most 150 uW | 62.0 uW | tt | schematic |
+| powerdown_current (powerdown.current_ua) | at most 5 uA | 0.69 uA | ff_hot | schematic, logic as gate netlist |
+| active_power (power.total_uw) | at most 150 uW | 73.6 uW | tt | schematic |
+| comparator_noise (noise.vin_noise_uv) | at most 270 uV | 211 uV | ff_hot | schematic, estimate from .noise |
+| top_plate_low (convert.top_min_v) | at least 0 V | 0.073 V | ss_cold | schematic |
+| top_plate_high (convert.top_max_v) | at most 1.62 V | 1.41 V | ss_cold | schematic |
 | dnl_max, dnl_min, missing_codes | within 0.5 LSB, none missing | pending | | model, not built |
 | sndr | at least 55 dB | pending | | model, not built |
 | sndr_typical (stretch) | at least 58 dB | pending | | model, not built |
@@ -39,7 +42,7 @@ Every figure below comes from one `signoff run signoff/sar_adc.toml` on the sche
 | flow_setup_slack, flow_hold_slack, flow_violations | no negative slack, no violation | pending | | not built |
 | logic_power (stretch) | reported | pending | | not built |
 
-The convert bench converts eight DC inputs at the middle of codes 703, 4, 127, 256, 511, 512, 1019 and 767, back to back with START held high. At tt every code reads one above its ideal value, which the systematic offset of -0.7 mV (about 0.6 LSB) explains. At ss_cold only code 127 and at ff_hot only code 1019 read one high. Active power splits into 57.8 uW from VDD and 4.2 uW from VREF.
+The convert bench converts eight DC inputs at the middle of codes 703, 4, 127, 256, 511, 512, 1019 and 767, back to back with START held high. At tt the inputs at codes 703, 127, 1019 and 767 read one high, at ss_cold only code 127, and at ff_hot all eight. Active power splits into 69.4 uW from VDD and 4.2 uW from VREF.
 
 ## Pins
 
