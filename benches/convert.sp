@@ -7,6 +7,7 @@ sar_adc convert: eight dc inputs back to back
 .param tclk={1/6.5e6}
 .param lsb={vref/1024}
 .csparam vhalf={vdd/2}
+.csparam vsupply={vdd}
 .csparam tclk={tclk}
 
 * conversion n starts at 1 us + n * 13 clocks (13 clocks are 2 us)
@@ -30,7 +31,7 @@ vpd pd_src 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 
 .control
 set num_threads=1
-save v(DONE) v(DOUT9) v(DOUT8) v(DOUT7) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0)
+save v(CLK) v(START) v(xadc.top) v(xadc.x) v(xadc.bm4) v(xadc.smp) v(DONE) v(DOUT9) v(DOUT8) v(DOUT7) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0)
 tran 1n 17.1u
 
 compose ideal values 703 4 127 256 511 512 1019 767
@@ -70,6 +71,73 @@ if seen = 8
   echo "max_error_lsb = $&worst"
 else
   echo "convert: only $&seen of 8 conversions finished"
+end
+
+* top plate from the first rising clock edge that sees START
+* the logic outputs are undefined for the first nanoseconds, so that stretch is left out
+let tstart = -1
+let tfirst = -1
+meas tran tstart when v(START)=$&vhalf rise=1
+if tstart > 0
+  meas tran tfirst when v(CLK)=$&vhalf rise=1 td=$&tstart
+end
+if tfirst > 0
+  let top_low = 1e3
+  let top_high = -1e3
+  meas tran top_low min v(xadc.top) from=$&tfirst to=17.1u
+  meas tran top_high max v(xadc.top) from=$&tfirst to=17.1u
+  if (top_low < 1e2) and (top_high > -1e2)
+    let headroom = vsupply - top_high
+    echo "top_min_v = $&top_low"
+    echo "top_max_v = $&top_high"
+    echo "top_headroom_v = $&headroom"
+  else
+    echo "convert: top plate extremes not measured"
+  end
+
+  * lsb-side top plate, same window
+  let x_low = 1e3
+  meas tran x_low min v(xadc.x) from=$&tfirst to=17.1u
+  if x_low < 1e2
+    echo "x_min_v = $&x_low"
+  else
+    echo "convert: least x not measured"
+  end
+else
+  echo "convert: no clock edge after START, top plate window not found"
+end
+
+* fall of bm4 in the first trial, from its sampled value
+* the msb trial drives bm4 up and the other plates down, so any fall means the pull-up lost
+let dipmax = -1
+let found = 0
+let k = 0
+repeat 8
+  let k = k + 1
+  let topen = -1
+  if tfirst > 0
+    meas tran topen when v(xadc.smp)=$&vhalf fall=$&k td=$&tfirst
+  end
+  if topen > 0
+    let tend = topen + tclk/2
+    let held = -1
+    let lowest = 1e3
+    meas tran held find v(xadc.bm4) at=$&topen
+    meas tran lowest min v(xadc.bm4) from=$&topen to=$&tend
+    if (held > -1) and (lowest < 1e2)
+      let found = found + 1
+      let dip = 1000*(held - lowest)
+      echo "conversion $&k: bm4 sampled at $&held V, least $&lowest V"
+      if dip > dipmax
+        let dipmax = dip
+      end
+    end
+  end
+end
+if found = 8
+  echo "bm4_dip_mv = $&dipmax"
+else
+  echo "convert: bm4 first trial found in only $&found of 8 conversions"
 end
 .endc
 .end
