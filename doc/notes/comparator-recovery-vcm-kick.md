@@ -21,4 +21,6 @@ The limit is 240 uV at the preamplifier input, which is 0.25 LSB at VIN times th
 
 The decap costs settling time. A trial step also moves the tail and kicks VCM, and VCM now settles from that kick with 1 kOhm and 4.2 pF in place of the gate capacitance alone. The preamplifier testbench (benches/preamp.sp, schematic) gives a time constant of 4.66 ns at tt, 5.32 ns at ss_cold, 4.72 ns at ff_hot and 5.49 ns at fs_hot_lv, against 4.44, 5.17, 4.35 and 5.18 ns without the decap, with the gain unchanged. With the decap, the offset testbench (benches/offset.sp, schematic) gives a systematic offset of -0.71 mV and a 3 sigma bound of -4.43 mV over its 30 mismatch samples at tt, and the wakeup testbench (benches/wakeup.sp, schematic) a worst error of 1 LSB at tt.
 
-The decap was not adopted. It cancels the pull only because the testbench feeds the top plate through 1 kOhm, and it does not make the tail and outputs return faster. In the converter the top plate floats during the conversion, so it does not recover from the pull through 1 kOhm as in the testbench, but follows the tail and outputs by charge sharing until they settle. No testbench measures that case yet. A wider output clamp was tried in a deck that is not kept. It shortened the return but did not remove the error, and it loads outputs whose time constant is already over budget. The recovery error at fs_hot_lv therefore stays open in the pending list, with its figure of 484 uV from the recovery testbench.
+The decap was not adopted. It cancels the pull only because the testbench feeds the top plate through 1 kOhm, and it does not make the tail and outputs return faster. In the converter the top plate floats during the conversion, so it does not recover from the pull through 1 kOhm as in the testbench, but follows the tail and outputs by charge sharing until they settle. No testbench measures that case yet. A wider output clamp was tried in a deck that is not kept. It shortened the return but did not remove the error, and it loads outputs whose time constant is already over budget.
+
+The third settling attempt on the preamplifier (five tail units, five sinks a side, loads shortened from 95 um to 66 um; see the note on the preamplifier time constant) lowers the output swing of the overdriven branch and shortens the return. With it, and without the decap, the recovery testbench (schematic) gives 46 uV at fs_hot_lv and 30 uV or less at the other crossings, within the 240 uV limit, and every decision is correct. The crossings record holds these figures.
