@@ -88,37 +88,40 @@ xnd ng en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1
 .ends sar_driver_gate_wide
 
 * lsb-side driver: d inverted at VDD, then an inverter from VREF
+* after a 0 in bit k the plate of bit k-1 rises while the plate of bit k falls with full VDD of
+* gate drive. Every plate that can rise against a falling one has an lvt pull-up that outruns it,
+* because with plain pfets the rising plate and x were dragged below VSS.
 .subckt sar_driver_lsb16 d plate VREF VDD VSS
 xpi d_b d VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ predriver
 xni d_b d VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ predriver
-xpo plate d_b VREF VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58  $ as the 16-unit msb driver
+xpo plate d_b VREF VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58  $ never rises against a falling plate
 xno plate d_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ a third of the pmos, full VDD gate drive
 .ends sar_driver_lsb16
 
 .subckt sar_driver_lsb8 d plate VREF VDD VSS
-xpi d_b d VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ predriver
-xni d_b d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ predriver
-xpo plate d_b VREF VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  $ halved with the weight
-xno plate d_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ a third of the pmos, full VDD gate drive
+xpi d_b d VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ predriver, 60 ff of lvt gate
+xni d_b d VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ predriver, turns the pull-up on
+xpo plate d_b VREF VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58  $ holds against bl4, as bm3 against bm4
+xno plate d_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ halved with the weight
 .ends sar_driver_lsb8
 
 .subckt sar_driver_lsb4 d plate VREF VDD VSS
-xpi d_b d VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ predriver
-xni d_b d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ predriver
-xpo plate d_b VREF VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58  $ halved with the weight
-xno plate d_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ a third of the pmos, full VDD gate drive
+xpi d_b d VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ predriver, halved
+xni d_b d VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ predriver, halved
+xpo plate d_b VREF VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58  $ halved with the weight, lvt needs l of 0.35
+xno plate d_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ halved with the weight
 .ends sar_driver_lsb4
 
 .subckt sar_driver_lsb2 d plate VREF VDD VSS
-xpi d_b d VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ predriver
-xni d_b d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ predriver
-xpo plate d_b VREF VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 as=0.2175 ad=0.2175 ps=2.08 pd=2.08  $ halved, nmos at minimum
+xpi d_b d VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ predriver
+xni d_b d VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ predriver
+xpo plate d_b VREF VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 as=1.45 ad=1.45 ps=10.58 pd=10.58  $ halved with the weight
 xno plate d_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ minimum
 .ends sar_driver_lsb2
 
 .subckt sar_driver_lsb1 d plate VREF VDD VSS
-xpi d_b d VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ predriver
-xni d_b d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ predriver
-xpo plate d_b VREF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ minimum
+xpi d_b d VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ predriver
+xni d_b d VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ predriver
+xpo plate d_b VREF VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ bl1 falls through a minimum nmos, relatively strong for 2 units
 xno plate d_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ minimum
 .ends sar_driver_lsb1
