@@ -98,10 +98,42 @@ if tfirst > 0
   * lsb-side top plate, same window
   let x_low = 1e3
   meas tran x_low min v(xadc.x) from=$&tfirst to=17.1u
-  if x_low < 1e2
+  let x_when = -1
+  meas tran x_when min_at v(xadc.x) from=$&tfirst to=17.1u
+  if (x_low < 1e2) and (x_when > 0)
     echo "x_min_v = $&x_low"
+
+    * where it falls: conversion count from 1, half cycle from 0 as in the timing table
+    let x_half = floor((x_when - tfirst)/(tclk/2) + 0.5)
+    let x_conversion = floor(x_half/26) + 1
+    let x_half = x_half - 26*(x_conversion - 1)
+    echo "x_min_conversion = $&x_conversion"
+    echo "x_min_half_cycle = $&x_half"
   else
     echo "convert: least x not measured"
+  end
+
+  * least x over the msb trials, half cycles 5 to 16, where only the bridge moves it
+  let x_msb = 1e3
+  let found = 0
+  let n = 0
+  repeat 8
+    let x_from = tfirst + (26*n + 5)*tclk/2
+    let x_to = tfirst + (26*n + 16)*tclk/2
+    let n = n + 1
+    let lowest = 1e3
+    meas tran lowest min v(xadc.x) from=$&x_from to=$&x_to
+    if lowest < 1e2
+      let found = found + 1
+      if lowest < x_msb
+        let x_msb = lowest
+      end
+    end
+  end
+  if found = 8
+    echo "x_msb_min_v = $&x_msb"
+  else
+    echo "convert: x over the msb trials found in only $&found of 8 conversions"
   end
 else
   echo "convert: no clock edge after START, top plate window not found"
