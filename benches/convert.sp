@@ -113,27 +113,36 @@ if tfirst > 0
     echo "convert: least x not measured"
   end
 
-  * least x over the msb trials, half cycles 5 to 16, where only the bridge moves it
+  * least x over the msb trials (half cycles 5 to 16), where only the bridge moves it,
+  * and over the lsb trials (16 to 25)
   let x_msb = 1e3
+  let x_lsb = 1e3
   let found = 0
   let n = 0
   repeat 8
     let x_from = tfirst + (26*n + 5)*tclk/2
-    let x_to = tfirst + (26*n + 16)*tclk/2
+    let x_mid = tfirst + (26*n + 16)*tclk/2
+    let x_to = tfirst + (26*n + 25)*tclk/2
     let n = n + 1
     let lowest = 1e3
-    meas tran lowest min v(xadc.x) from=$&x_from to=$&x_to
-    if lowest < 1e2
+    let lowest_lsb = 1e3
+    meas tran lowest min v(xadc.x) from=$&x_from to=$&x_mid
+    meas tran lowest_lsb min v(xadc.x) from=$&x_mid to=$&x_to
+    if (lowest < 1e2) and (lowest_lsb < 1e2)
       let found = found + 1
       if lowest < x_msb
         let x_msb = lowest
+      end
+      if lowest_lsb < x_lsb
+        let x_lsb = lowest_lsb
       end
     end
   end
   if found = 8
     echo "x_msb_min_v = $&x_msb"
+    echo "x_lsb_min_v = $&x_lsb"
   else
-    echo "convert: x over the msb trials found in only $&found of 8 conversions"
+    echo "convert: x over the trials found in only $&found of 8 conversions"
   end
 else
   echo "convert: no clock edge after START, top plate window not found"
