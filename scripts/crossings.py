@@ -202,6 +202,8 @@ def parse_value(text):
 
 def parse_figures(body):
     """Figures of a result line, or None when the line is a message."""
+    # signoff sim cuts a long line short with "and N more"; the figures before it stand
+    body = re.sub(r" and \d+ more$", "", body)
     items = body.split(", ")
     if not all(FIGURE_ITEM.fullmatch(item) for item in items):
         return None

@@ -38,6 +38,7 @@ def test_known_answer(tmp_path):
     assert verdicts[("bias.tail_margin_mv", "slow_hot")] == ("met", 189.29)
     assert verdicts[("convert.top_min_v", "slow_hot")] == ("met", 0.12)
     assert record.results[("convert", "slow_hot")]["top_min_v"] == [0.12, 0.14]
+    assert record.results[("convert", "fast_cold")]["held"] == [-0.0014, 1.19]
     assert record.netlists == "Schematic of sar_bias, sar_preamp, sar_cdac"
     assert record.skipped_rows == [("function_tt", "held at tt only")]
 
