@@ -137,7 +137,7 @@ def load_config(path, root):
 
 
 def pick_requirements(rows, benches):
-    """Rows of the specification that bear on these benches at a crossing."""
+    """Rows (the specification's and the project's own) that bear on these benches at a crossing."""
     chosen = []
     skipped = []
     for row in rows:
@@ -156,7 +156,7 @@ def pick_requirements(rows, benches):
             least=row.get("min"),
             greatest=row.get("max"),
             unit=row.get("unit", ""),
-            source=f"specification row {row['name']}",
+            source=f"row {row['name']}",
             from_row=True,
             stretch=bool(row.get("stretch", False)),
         ))
@@ -279,7 +279,7 @@ def check_results(record, run):
 
 
 def read_values(record, path):
-    """Values of the specification rows by row and corner, from values.csv."""
+    """Values of the rows by row and corner, from values.csv."""
     rows = {requirement.name for requirement in record.requirements
             if requirement.from_row}
     if not rows:
@@ -457,7 +457,7 @@ def write_record(record, verdicts, config_path):
         "",
         "## Requirements",
         "",
-        "Each cell gives the verdict and the worst value at that crossing. Specification rows are "
+        "Each cell gives the verdict and the worst value at that crossing. The rows of the configuration, the specification's and the project's own, are "
         "read from values.csv of the run, and the limits of the architecture from the result "
         "lines of the benches.",
         "",

@@ -108,7 +108,7 @@ def test_worst_of_several_values(tmp_path, case):
     assert verdicts[("conversion", "slow_hot")] == ("missed", 3)
     assert verdicts[("bias.core_margin_mv", "slow_hot")] == ("missed", 40)
     assert verdicts[("convert.top_min_v", "slow_hot")] == ("missed", -0.2)
-    assert "| convert.max_error_lsb | at most 2 LSB | specification row conversion " \
+    assert "| convert.max_error_lsb | at most 2 LSB | row conversion " \
            "| missed 3 | met 0 | 3 at slow_hot |" in text.splitlines()
 
 
