@@ -61,23 +61,23 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - A stray capacitance from an LSB bottom plate to the top plate changes that plate's weight without changing any MIM value. 2.5 fF from bl4 to top makes its weight 16.6 LSB, so DNL is +0.6 LSB at 15 to 16 and -0.6 LSB at 31 to 32, while a model built from the extracted MIM values alone reports an ideal array.
      - serious
      - Every bit weight of the model is taken from the complete extracted netlist of the array, node-to-node strays included: each bottom plate is stepped, the top-plate response is measured and normalised to the response to a VIN step.
-     - weights bench on the extracted array, the array's own row in the array's configuration (worst major-carry DNL within 0.15 LSB at every corner), and the layout fault that runs an LSB bottom-plate wire beside the top wire. The model rows (dnl_max, dnl_min) that carry these weights into the transfer function are not built yet (signoff/pending).
+     - weights bench on the extracted array, the array's own row weights_carry_dnl in signoff/sar_cdac.toml (worst major-carry DNL within 0.15 LSB at every corner), and the layout fault tests/faults/layout_bl0_beside_top.patch, which runs the bl0 wire under the top bus and is caught by that row. The model rows (dnl_max, dnl_min) that carry these weights into the transfer function are not built yet (signoff/pending).
 
    * - 11
      - In the convert bench at tt, conversion 7 (VIN at code 1019), the pull-downs of bm3..be acted 2.5 ns after sampling ended while bm4 still floated. bm4 followed the top plate down to about 0.4 V, and the top plate reached -0.18 V at tt and -0.27 V at sf, 1.62 V, -40 C. The plan's argument that the two equal groups keep the top plate within the rails ignored a floating plate.
      - serious
      - The pull-up of bm4 is an lvt PMOS (W = 40, L = 0.35) and the pull-downs are enabled one gate later. In the first trial bm3..be fall through poly resistors scaled to their plates, and a delayed enable bypasses the resistors for the rest of the conversion. bm3 has an lvt pull-up as well, so that it holds when bm4 falls after a 0 in bit 9. The convert bench reports the least and greatest top-plate voltage from the first START on.
-     - convert bench, top_min_v and top_max_v from the first START on, held within VSS and VDD by rows of the project's own at every corner, and at the crossings in the crossings record
+     - convert bench, top_min_v and top_max_v from the first START on, held within VSS and VDD by the project's rows top_plate_low and top_plate_high at every corner, and at the seven crossings in the crossings record (``make crossings``, doc/crossings.md)
    * - 12
      - The bias reference unit (pfet_01v8, W = 4, L = 2) needs 1.33 V of gate drive at ss_cold, so vbp is 0.29 V and the preamplifier tail keeps 67 mV of Vsd - Vdsat at ss_cold and 34 mV at sf, 1.62 V, -40 C (311 mV at tt).
      - moderate
      - The reference unit is widened to W = 24, L = 2, and the preamplifier tail repeats it five times. The tail keeps 103 mV at sf, 1.62 V, -40 C, its least margin, and 154 mV at ss_cold.
-     - bias testbench (tail_margin_mv, core_margin_mv) at every corner and crossing, in the crossings record
+     - bias testbench (benches/bias.sp, tail_margin_mv and core_margin_mv) at the seven crossings in the crossings record. At tt, ss_cold and ff_hot it was run by hand (154 mV at ss_cold, the least), outside CI
    * - 13
      - Capacitance from x to top acts in parallel with the bridge, but the first sizing rule added only 1/31 of the stray on x. Each femtofarad of it makes the LSB sub-array weigh 0.22 LSB too much, so the DNL would be -0.22 LSB at all 31 carries into bm0.
      - serious
      - The bridge is one unit plus 1/31 of the capacitance from x to ground, less every capacitance from x to top, sized from the weights bench on the extracted array. Top and x run apart with a VSS shield between them.
-     - weights bench on the extracted array, the array's own row
+     - weights bench on the extracted array, the array's own row weights_carry_dnl
    * - 14
      - Turning the bm4 pull-up on first does not hold bm4, because that PMOS has only VREF of gate drive (0.1 to 0.2 V above threshold at ss_cold) against NMOS pull-downs with about 1 V. A lumped model of the first circuit still took the top plate to -0.04 to -0.11 V at ss_cold, and fs at 1.62 V, -40 C was worse.
      - serious
@@ -92,7 +92,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - The array's row at 0.25 LSB and a 3 sigma MIM mismatch of 0.31 LSB at the MSB transition add to 0.56 LSB, above 0.5. The kit's older ngspice MIM model carries a 2.8 % coefficient, which would give a 3 sigma DNL of 1.9 LSB in a Monte Carlo that loaded it.
      - moderate
      - The array's row is 0.15 LSB. The MIM Monte Carlo runs the weights deck through ``signoff sim --samples``, which loads the models that sign-off uses.
-     - weights bench, the array's own row. The Monte Carlo make target waits for the model (signoff/pending, model).
+     - weights bench, the array's own row weights_carry_dnl. The Monte Carlo make target waits for the model (signoff/pending, model).
    * - 17
      - "No bottom-plate wire crosses top or x" cannot be drawn, because the centre units' plates must leave the array and common centroid puts bm4 units on both sides of them.
      - moderate
