@@ -13,8 +13,8 @@ sar_adc powerdown: pin currents with power-down high and the clock stopped, afte
 .csparam vsupply={vdd}
 
 * one conversion before power-down, so that the comparator's output latch holds a decision.
-* Held from the operating point instead, that latch can settle at its metastable point,
-* where it and the gates on comp draw several uA.
+* Nothing sets that latch while pd is high, and from the operating point alone it can sit
+* at its metastable point, where the macro draws about 90 uA at ff_hot.
 vin vin_src 0 {511.5*lsb}
 
 * pd falls at 100 ns, the conversion runs from 1 us to 3 us, pd rises at 3.5 us
@@ -36,8 +36,6 @@ meas tran tdone when v(DONE)=$&vhalf rise=1
 let done_seen = abs(tdone - 3e-6) lt 50e-9
 
 * measurement window, pd high and clk stopped
-let done_level = vsupply
-let comp_level = vhalf
 * each pin current is averaged with its sign before the magnitude is taken,
 * so that numerical ringing from step to step is not rectified into current
 meas tran supply_signed avg i(vdd) from=5u to=6u
@@ -46,6 +44,8 @@ meas tran common_signed avg i(vcm) from=5u to=6u
 let supply = abs(supply_signed)
 let reference = abs(reference_signed)
 let common = abs(common_signed)
+let done_level = vsupply
+let comp_level = vhalf
 meas tran done_level find v(DONE) at=6u
 meas tran comp_level find v(xadc.comp) at=6u
 let total = 1e6*(supply + reference + common)
