@@ -21,4 +21,4 @@ The bias testbench (benches/bias.sp, schematic, operating point with PD low) pri
 | fs, 1.62 V, 125 C | 0.485 | 355 | 292 | 0.681 | 493 | 421 | 442 |
 | ff, poly high, 1.98 V, 125 C | 0.852 | 652 | 364 | 1.032 | 773 | 365 | 423 |
 
-The crossings are the corners of corners/crossings.toml. The least margin is now the tail at sf, 1.62 V, -40 C, 3 mV above the limit, where the input pair, with its bulk at VDD, leaves the tail node closest to VDD. A wider unit gains little there, because the tail is already close to weak inversion. With four tail units W=24 gave 113 mV, and the fifth unit costs about 10 mV through the larger current in the pair. With the five-unit tail the startup testbench gives ibias_ratio = 1 at tt, ss_cold and ff_hot, the powerdown testbench 0.69 uA at ff_hot and the power testbench 73.6 uW at tt (schematic). Note that the powerdown figure at ff_hot moved between 0.37 uA and 3.44 uA over the steps of this change while the analog nodes stayed the same to the microvolt, which points to the states in which the flip-flops of the gate netlist settle.
+The crossings are the corners of corners/crossings.toml. The least margin is now the tail at sf, 1.62 V, -40 C, 3 mV above the limit, where the input pair, with its bulk at VDD, leaves the tail node closest to VDD. A wider unit gains little there, because the tail is already close to weak inversion. With four tail units W=24 gave 113 mV, and the fifth unit costs about 10 mV through the larger current in the pair. With the five-unit tail the startup testbench gives ibias_ratio = 1 at tt, ss_cold and ff_hot, the powerdown testbench 0.69 uA at ff_hot and the power testbench 73.6 uW at tt (schematic). The powerdown figure at ff_hot moved between 0.37 uA and 3.44 uA over the steps of this change while the analog nodes stayed the same to the microvolt. The cause was the comparator's output latch starting at its metastable point and the old testbench's average of a rectified current, not the flip-flops of the gate netlist (see Power-down current and the comparator's output latch).
