@@ -67,6 +67,7 @@ The project needs ngspice 45 with d_cosim, Verilator, Yosys, Python 3 with numpy
 | `make all` | builds the cosimulation library and the gate netlist of sar_ctrl from source |
 | `make convert` | runs one conversion bench at tt and prints the eight codes |
 | `make check` | the test command: pytest, then `signoff run` on each configuration in `signoff/` |
+| `python3 scripts/powerdown_probe.py RUN OUT --split --window 5u:6u` | reruns a powerdown run deck of `signoff sim` (RUN is the folder of one corner) with one supply source for each cell and block, and can list the nodes between the rails (`--nodes-at`) or start the comparator latch elsewhere (`--nodeset`) |
 | `make crossings` | runs the block benches, startup and convert at the crossing corners of `corners/crossings.toml`, outside CI, and writes `doc/crossings.md` (`JOBS` sets the parallel runs) |
 
 `.ci/run` installs what the project uses and runs `make check`, then prints `signoff/pending`.
