@@ -14,26 +14,29 @@ sar_adc is a 10-bit, 500 kS/s successive-approximation ADC hard macro in SKY130 
    PD --> [sar_bias] constant gm with start-up --> vbp (preamplifier tail)
 ```
 
-Each analog block is one hand-written ngspice subcircuit under `spice/`, with the reason for each size beside the device. `spice/sar_cdac.spice` is typed out by `scripts/gen_cdac.py`. The top level `spice/sar_adc.spice` wires the blocks, the logic and one sky130_fd_sc_hd buffer on every logic input and output. The logic `rtl/sar_ctrl.sv` runs inside ngspice through d_cosim and Verilator (`spice/sar_ctrl_cosim.spice`), and the powerdown bench uses its Yosys gate netlist in the kit's cell SPICE instead, so that the logic leakage counts.
+Each analog block is one hand-written ngspice subcircuit under `spice/`, with the reason for each size beside the device. `spice/sar_cdac.spice` is typed out by `scripts/gen_cdac.py`, and the array is drawn by the Magic script `layout/sar_cdac.tcl`. Every converter bench simulates the array as extracted from that layout, and the other blocks as schematics. The top level `spice/sar_adc.spice` wires the blocks, the logic and one sky130_fd_sc_hd buffer on every logic input and output. The logic `rtl/sar_ctrl.sv` runs inside ngspice through d_cosim and Verilator (`spice/sar_ctrl_cosim.spice`), and the powerdown bench uses its Yosys gate netlist in the kit's cell SPICE instead, so that the logic leakage counts.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/sar_adc.toml` on the schematic (no layout is drawn yet), at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 125 C, low R and C). The offset row uses 30 fixed-seed mismatch samples. Rows marked pending are listed in `signoff/pending` with their reason.
+The figures below come from the CI run of `make check` (`signoff run signoff/sar_adc.toml`, then `signoff run signoff/sar_cdac.toml`) at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 125 C, low R and C). Every converter bench simulates the capacitor array extracted from its layout and the other blocks as schematics, so a figure marked "extracted array" comes from that mix. The offset row uses 30 fixed-seed mismatch samples. Rows marked pending are listed in `signoff/pending` with their reason.
 
-| Row | Limit | Value | Worst corner | Source |
+| Row (bench figure) | Limit | Value | Worst corner | Source |
 |---|---|---|---|---|
-| function_tt (convert.max_error_lsb) | at most 2 LSB | 1 LSB | tt | schematic |
-| conversion (convert.max_error_lsb) | at most 2 LSB | 1 LSB | every corner | schematic (the row asks for the extracted array, which is pending) |
-| offset_mismatch (offset.input_offset_mv, 3 sigma of 30 samples) | within 7 mV | -4.94 mV | tt | schematic |
-| offset_systematic (offset.input_offset_mv) | within 7 mV | -0.47 mV | tt | schematic |
-| untrimmed offset goal | at most 7 mV | 5.41 mV | | schematic |
-| wakeup (wakeup.max_error_lsb) | at most 2 LSB | 1 LSB | ff_hot | schematic |
+| function_tt (convert.max_error_lsb) | at most 2 LSB | 1 LSB | tt | extracted array |
+| conversion (convert.max_error_lsb) | at most 2 LSB | 1 LSB | every corner | extracted array |
+| offset_mismatch (offset.input_offset_mv, 3 sigma of 30 samples) | within 7 mV | -5.34 mV | tt | extracted array |
+| offset_systematic (offset.input_offset_mv) | within 7 mV | -0.48 mV | tt | extracted array |
+| untrimmed offset goal | at most 7 mV | 5.82 mV | tt | extracted array |
+| wakeup (wakeup.max_error_lsb) | at most 2 LSB | 1 LSB | ff_hot | extracted array |
 | bias_startup (startup.ibias_ratio) | 0.95 to 1.05 | 1.000 | every corner | schematic |
-| powerdown_current (powerdown.current_ua) | at most 5 uA | 0.69 uA | ff_hot | schematic, logic as gate netlist |
-| active_power (power.total_uw) | at most 150 uW | 73.6 uW | tt | schematic |
-| comparator_noise (noise.vin_noise_uv) | at most 270 uV | 211 uV | ff_hot | schematic, estimate from .noise |
-| top_plate_low (convert.top_min_v) | at least 0 V | 0.073 V | ss_cold | schematic |
-| top_plate_high (convert.top_max_v) | at most 1.62 V | 1.41 V | ss_cold | schematic |
+| powerdown_current (powerdown.current_ua) | at most 5 uA | 0.70 uA | ff_hot | extracted array, logic as gate netlist |
+| active_power (power.total_uw) | at most 150 uW | 74.9 uW | tt | extracted array |
+| comparator_noise (noise.vin_noise_uv), own row | at most 270 uV | 215 uV | ff_hot | extracted array, estimate from .noise |
+| top_plate_low (convert.top_min_v), own row | at least 0 V | 0.085 V | ss_cold | extracted array |
+| top_plate_high (convert.top_max_v), own row | at most 1.62 V | 1.38 V | ss_cold | extracted array |
+| x_node_low (convert.x_min_v), own row | at least 0 V | -0.035 V, pending | ss_cold | extracted array |
+| weights_carry_dnl (weights.carry_dnl_abs_lsb), the array's own row | at most 0.15 LSB | 0.059 LSB | ff_hot | extracted array |
+| sar_cdac DRC, LVS | no error, match | clean, 100 devices and 14 ports match | | layout, 17012 um2 |
 | dnl_max, dnl_min, missing_codes | within 0.5 LSB, none missing | pending | | model, not built |
 | sndr | at least 55 dB | pending | | model, not built |
 | sndr_typical (stretch) | at least 58 dB | pending | | model, not built |
@@ -42,7 +45,13 @@ Every figure below comes from one `signoff run signoff/sar_adc.toml` on the sche
 | flow_setup_slack, flow_hold_slack, flow_violations | no negative slack, no violation | pending | | not built |
 | logic_power (stretch) | reported | pending | | not built |
 
-The convert bench converts eight DC inputs at the middle of codes 703, 4, 127, 256, 511, 512, 1019 and 767, back to back with START held high. At tt the inputs at codes 703, 127, 1019 and 767 read one high, at ss_cold only code 127, and at ff_hot all eight. Active power splits into 69.4 uW from VDD and 4.2 uW from VREF.
+Both planted faults are caught. The bias start-up fault brings ibias_ratio to 2e-7 at tt, and the layout fault, which runs the bl0 wire under a top-plate bus, raises the worst carry DNL to 0.20 LSB at ff_hot.
+
+The convert bench converts eight DC inputs at the middle of codes 703, 4, 127, 256, 511, 512, 1019 and 767, back to back with START held high. The top plate stays between 0.085 V and 1.38 V from the first START on. Node x, the top plate of the LSB sub-array, dips to -0.035 V when its reset closes at the start of each conversion, and by up to 17 mV through the MSB trials, which the bridge couples into it (see `doc/notes/driver-lsb-node-below-vss.md`). The crossings outside CI (`make crossings`, record in `doc/crossings.md`, schematic blocks with the extracted array) meet the conversion and top-plate rows at all seven, and the preamplifier time constant misses its 4 ns budget at three of them (4.69 ns at ss, 1.62 V, 125 C at worst).
+
+![sar_cdac layout](doc/sar_cdac_layout.png)
+
+The array (`layout/sar_cdac.tcl`, picture drawn by `make layout-png`) holds 64 units of 8 x 8 um in two halves of four rows, the LSB sub-array with the bridge above and the MSB sub-array below, inside a ring of dummy units on VSS. Each group of 16, 8, 4 and 2 units is placed point-symmetric about the centre of its half, with bm0 and the extra unit at the centre of the MSB half. bl1 is the exception, because its places go to bl0 and the bridge. The bridge sits at the end of its row, where no bottom-plate track runs under its x plate. Every unit has its own metal 2 track beneath its row, so each plate collects the same stray to the top plate for each unit it owns, and no plate has more than 0.05 fF to top or x beyond its own units (`scripts/cdac_strays.py` on the extracted netlist).
 
 ## Pins
 
@@ -60,11 +69,12 @@ The convert bench converts eight DC inputs at the middle of codes 703, 4, 127, 2
 
 ## Tools and commands
 
-The project needs ngspice 45 with d_cosim, Verilator, Yosys, Python 3 with numpy, scipy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this project. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs ngspice 45 with d_cosim, Verilator, Yosys, Magic, KLayout (for the layout picture only), Python 3 with numpy, scipy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this project. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make all` | builds the cosimulation library and the gate netlist of sar_ctrl from source |
+| `make all` | builds the cosimulation library, the gate netlist of sar_ctrl and the array layout (`build/layout/sar_cdac.gds`) from source |
+| `make layout-png` | draws `doc/sar_cdac_layout.png` from the layout with KLayout (`scripts/layout_png.py`), by hand |
 | `make convert` | runs one conversion bench at tt and prints the eight codes |
 | `make check` | the test command: pytest, then `signoff run` on each configuration in `signoff/` |
 | `python3 scripts/powerdown_probe.py RUN OUT --split --window 5u:6u` | reruns a powerdown run deck of `signoff sim` (RUN is the folder of one corner) with one supply source for each cell and block, and can list the nodes between the rails (`--nodes-at`) or start the comparator latch elsewhere (`--nodeset`) |
