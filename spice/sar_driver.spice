@@ -77,8 +77,8 @@ xnd ng en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1
 
 * gate signals of bm4 and bm3, nand widened for their lvt pull-ups (up to 0.14 pf)
 .subckt sar_driver_gate_wide d en en_b pg ng VDD VSS
-xpa pg d VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xpb pg en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpa pg d VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ turns the lvt pull-up off, up to 0.14 pf of gate
+xpb pg en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ as xpa
 xna pg d n1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ stacked pair, turns the pull-up on
 xnb n1 en VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ stacked pair, turns the pull-up on
 xpc n2 d VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26  $ stacked pair, doubled
