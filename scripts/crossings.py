@@ -51,6 +51,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_ITEM = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=(\S+)")
 RANGE = re.compile(rf"({NUMBER})\.\.({NUMBER})")
 CLOSING = re.compile(r"Not a sign-off\. (.+); runs in (\S+)")
+ROW_LINE = re.compile(r"row (\S+), (met|missed)\b[^:]*: (.+)")
 
 
 class RecordError(Exception):
@@ -104,6 +105,7 @@ class Record:
     skipped_rows: list
     results: dict = field(default_factory=dict)
     row_values: dict = field(default_factory=dict)
+    row_verdicts: dict = field(default_factory=dict)
     failures: list = field(default_factory=list)
     netlists: str = ""
     status: object = None
@@ -228,7 +230,14 @@ def read_log(record, log_path):
         record.failures.append(f"signoff sim left no log: {error}")
         return
     for number, line in enumerate(lines, 1):
-        if not line.strip() or line.startswith("row "):
+        if not line.strip():
+            continue
+        if line.startswith("row "):
+            row = ROW_LINE.fullmatch(line)
+            if row:
+                record.row_verdicts[row.group(1)] = (row.group(2), row.group(3))
+            else:
+                record.failures.append(f"line {number} of sim.log is not understood: `{line.strip()}`")
             continue
         closing = CLOSING.fullmatch(line)
         if closing:
@@ -348,6 +357,9 @@ def judge(record):
                         f"{requirement.name} ({requirement.figure}) not measured at {name}")
                 continue
             value = worst(values, least, greatest, requirement.magnitude)
+            if requirement.from_row:
+                verdicts[(requirement.name, name)] = ("value", value)
+                continue
             if requirement.margin(value, corner) >= 0:
                 verdicts[(requirement.name, name)] = ("met", value)
                 continue
@@ -361,7 +373,19 @@ def judge(record):
             record.failures.append(
                 f"{label} missed at {name}: "
                 f"{number_text(value)}{unit} against {requirement.limit_text()}")
+    for requirement in record.requirements:
+        if requirement.from_row:
+            judge_row(record, requirement)
     return verdicts
+
+
+def judge_row(record, requirement):
+    """A row of the configuration is judged by signoff sim, whose row line is taken as it stands."""
+    verdict = record.row_verdicts.get(requirement.name)
+    if verdict is None:
+        record.failures.append(f"signoff sim printed no verdict for row {requirement.name}")
+    elif verdict[0] == "missed" and not requirement.stretch:
+        record.failures.append(f"row {requirement.name} missed in signoff sim: {verdict[1]}")
 
 
 def number_text(value):
@@ -408,11 +432,16 @@ def requirement_table(record, verdicts):
             state, value = verdicts[(requirement.name, corner["name"])]
             if value is None:
                 cells.append(state)
+            elif state == "value":
+                cells.append(number_text(value))
             else:
                 cells.append(f"{state} {number_text(value)}")
                 judged.append((requirement.margin(value, corner), value, corner["name"]))
         worst_cell = ""
-        if judged:
+        if requirement.from_row:
+            verdict = record.row_verdicts.get(requirement.name)
+            worst_cell = f"{verdict[0]}: {verdict[1]}" if verdict else "no verdict from signoff sim"
+        elif judged:
             lowest = min(judged, key=lambda item: item[0])
             worst_cell = f"{number_text(lowest[1])} at {lowest[2]}"
         source = requirement.source + (" (stretch)" if requirement.stretch else "")
@@ -457,9 +486,10 @@ def write_record(record, verdicts, config_path):
         "",
         "## Requirements",
         "",
-        "Each cell gives the verdict and the worst value at that crossing. The rows of the configuration, the specification's and the project's own, are "
-        "read from values.csv of the run, and the limits of the architecture from the result "
-        "lines of the benches.",
+        "A row of the configuration (the specification's or the project's own) shows its value at "
+        "each crossing from values.csv of the run, and in the last column the verdict that "
+        "signoff sim printed for it. A limit of the architecture is judged here from the result "
+        "lines of the benches, and each cell gives its verdict and worst value at that crossing.",
         "",
     ]
     lines += requirement_table(record, verdicts)

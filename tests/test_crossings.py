@@ -33,8 +33,8 @@ def test_known_answer(tmp_path):
     record, verdicts, text = run_case("known", tmp_path)
 
     assert record.failures == []
-    assert verdicts[("bias_startup", "fast_cold")] == ("met", 0.99)
-    assert verdicts[("conversion", "slow_hot")] == ("met", 1)
+    assert verdicts[("bias_startup", "fast_cold")] == ("value", 0.99)
+    assert verdicts[("conversion", "slow_hot")] == ("value", 1)
     assert verdicts[("bias.tail_margin_mv", "slow_hot")] == ("met", 189.29)
     assert verdicts[("convert.top_min_v", "slow_hot")] == ("met", 0.12)
     assert record.results[("convert", "slow_hot")]["top_min_v"] == [0.12, 0.14]
@@ -79,16 +79,19 @@ def test_garbled_lines_fail(tmp_path):
     assert "line 3 of values.csv has no number for row bias_startup" in failures
     assert verdicts[("bias.tail_margin_mv", "fast_cold")] == ("not measured", None)
     assert verdicts[("bias_startup", "fast_cold")] == ("not measured", None)
-    assert verdicts[("bias_startup", "slow_hot")] == ("met", 1.0)
+    assert verdicts[("bias_startup", "slow_hot")] == ("value", 1.0)
+    assert "signoff sim printed no verdict for row bias_startup" in failures
+    assert "sim.log is not understood: `row conversion passed at every corner`" in failures
     assert "| slow_hot | unreadable | 5.851 | 189.3 | 258.7 |" in text.splitlines()
 
 
 def test_missed_rows_are_failures(tmp_path):
     record, verdicts, text = run_case("missed_row", tmp_path)
 
-    assert verdicts[("bias_startup", "fast_cold")] == ("missed", 0.5)
-    assert ("bias_startup (startup.ibias_ratio) missed at fast_cold: 0.5 against 0.95 to 1.05"
-            in record.failures)
+    # a row takes the verdict of signoff sim; the architecture limits are judged here
+    assert verdicts[("bias_startup", "fast_cold")] == ("value", 0.5)
+    assert ("row bias_startup missed in signoff sim: 0.5 (at least 0.95, at most 1.05) "
+            "at fast_cold; 2 values from 0.5 to 1, 1 outside" in record.failures)
     assert ("bias.tail_margin_mv missed at slow_hot: 13.76 mV against at least 100 mV"
             in record.failures)
     assert "convert.top_max_v missed at slow_hot: 1.7 V against at most VDD" in record.failures
@@ -104,12 +107,12 @@ def test_missed_rows_are_failures(tmp_path):
 def test_worst_of_several_values(tmp_path, case):
     record, verdicts, text = run_case(case, tmp_path)
 
-    assert verdicts[("bias_startup", "slow_hot")] == ("missed", 0.9)
-    assert verdicts[("conversion", "slow_hot")] == ("missed", 3)
+    assert verdicts[("bias_startup", "slow_hot")] == ("value", 0.9)
+    assert verdicts[("conversion", "slow_hot")] == ("value", 3)
     assert verdicts[("bias.core_margin_mv", "slow_hot")] == ("missed", 40)
     assert verdicts[("convert.top_min_v", "slow_hot")] == ("missed", -0.2)
     assert "| convert.max_error_lsb | at most 2 LSB | row conversion " \
-           "| missed 3 | met 0 | 3 at slow_hot |" in text.splitlines()
+           "| 3 | 0 | no verdict from signoff sim |" in text.splitlines()
 
 
 def test_recovery_error_at_its_limit(tmp_path):

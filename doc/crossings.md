@@ -16,15 +16,15 @@ The benches preamp, recovery, latch, bias, leakage, startup, convert are run wit
 
 ## Requirements
 
-Each cell gives the verdict and the worst value at that crossing. The rows of the configuration, the specification's and the project's own, are read from values.csv of the run, and the limits of the architecture from the result lines of the benches.
+A row of the configuration (the specification's or the project's own) shows its value at each crossing from values.csv of the run, and in the last column the verdict that signoff sim printed for it. A limit of the architecture is judged here from the result lines of the benches, and each cell gives its verdict and worst value at that crossing.
 
 | Figure | Limit | Source | ss_hot_lv | ff_hot_lv | sf_cold_lv | sf_hot_lv | fs_cold_lv | fs_hot_lv | ff_res_high | Worst |
 |---|---|---|---|---|---|---|---|---|---|---|
-| convert.max_error_lsb | at most 2 LSB | row conversion | met 0 | met 0 | met 1 | met 0 | met 0 | met 0 | met 1 | 1 at sf_cold_lv |
-| startup.ibias_ratio | 0.95 to 1.05 | row bias_startup | met 1 | met 1 | met 1 | met 1 | met 1 | met 1 | met 1 | 1 at ff_hot_lv |
-| convert.top_min_v | at least 0 V | row top_plate_low | met 0.1132 | met 0.15 | met 0.09236 | met 0.1147 | met 0.1012 | met 0.1417 | met 0.1302 | 0.09236 at sf_cold_lv |
-| convert.x_min_v | at least 0 V | row x_node_low | missed -0.02714 | missed -0.0307 | missed -0.03402 | missed -0.02895 | missed -0.03652 | missed -0.02911 | missed -0.02302 | -0.03652 at fs_cold_lv |
-| convert.top_max_v | at most 1.62 V | row top_plate_high | met 1.386 | met 1.334 | met 1.348 | met 1.355 | met 1.372 | met 1.368 | met 1.362 | 1.386 at ss_hot_lv |
+| convert.max_error_lsb | at most 2 LSB | row conversion | 0 | 0 | 1 | 0 | 0 | 0 | 1 | met: 1 LSB (at most 2) at sf_cold_lv; 7 values from 0 to 1 |
+| startup.ibias_ratio | 0.95 to 1.05 | row bias_startup | 1 | 1 | 1 | 1 | 1 | 1 | 1 | met: 0.999999 (at least 0.95, at most 1.05) at ff_hot_lv; 7 values from 1 to 1 |
+| convert.top_min_v | at least 0 V | row top_plate_low | 0.1132 | 0.15 | 0.09236 | 0.1147 | 0.1012 | 0.1417 | 0.1302 | met: 0.0923563 V (at least 0) at sf_cold_lv; 7 values from 0.092356 to 0.15002 |
+| convert.x_min_v | at least 0 V | row x_node_low | -0.02714 | -0.0307 | -0.03402 | -0.02895 | -0.03652 | -0.02911 | -0.02302 | missed: -0.0365159 V (at least 0) at fs_cold_lv; 7 values from -0.036516 to -0.023016, 7 outside |
+| convert.top_max_v | at most 1.62 V | row top_plate_high | 1.386 | 1.334 | 1.348 | 1.355 | 1.372 | 1.368 | 1.362 | met: 1.3861 V (at most 1.62) at ss_hot_lv; 7 values from 1.334 to 1.3861 |
 | preamp.gain | at least 10 | sar_adc architecture, Blocks | met 11.18 | met 10.58 | met 10.71 | met 11.14 | met 10.62 | met 10.48 | met 11.05 | 10.48 at fs_hot_lv |
 | preamp.tau_ns | at most 4 ns | sar_adc architecture, Blocks | missed 4.692 | met 3.556 | met 3.54 | missed 4.271 | met 3.258 | met 3.996 | missed 4.383 | 4.692 at ss_hot_lv |
 | latch.decision_ns | at most 30 ns | sar_adc architecture, Blocks | met 3.282 | met 2.4 | met 5.188 | met 2.907 | met 4.732 | met 2.746 | met 1.535 | 5.188 at sf_cold_lv |
@@ -43,16 +43,10 @@ Rows that bear on these benches but are not judged at a crossing:
 ## Failures
 
 - signoff sim exited with status 1
-- x_node_low (convert.x_min_v) missed at ss_hot_lv: -0.02714 V against at least 0 V
-- x_node_low (convert.x_min_v) missed at ff_hot_lv: -0.0307 V against at least 0 V
-- x_node_low (convert.x_min_v) missed at sf_cold_lv: -0.03402 V against at least 0 V
-- x_node_low (convert.x_min_v) missed at sf_hot_lv: -0.02895 V against at least 0 V
-- x_node_low (convert.x_min_v) missed at fs_cold_lv: -0.03652 V against at least 0 V
-- x_node_low (convert.x_min_v) missed at fs_hot_lv: -0.02911 V against at least 0 V
-- x_node_low (convert.x_min_v) missed at ff_res_high: -0.02302 V against at least 0 V
 - preamp.tau_ns missed at ss_hot_lv: 4.692 ns against at most 4 ns
 - preamp.tau_ns missed at sf_hot_lv: 4.271 ns against at most 4 ns
 - preamp.tau_ns missed at ff_res_high: 4.383 ns against at most 4 ns
+- row x_node_low missed in signoff sim: -0.0365159 V (at least 0) at fs_cold_lv; 7 values from -0.036516 to -0.023016, 7 outside
 
 ## Figures
 
