@@ -1,6 +1,9 @@
 `timescale 1ns / 1ps
 
-module sar_ctrl_reset_tb;
+module sar_ctrl_reset_tb #(
+    // time for the outputs to follow an input, longer for a gate netlist with delays
+    parameter real SETTLE = 1.0
+);
 
     localparam real HALF = 76.923;
     localparam int WIDTH = 26;
@@ -72,7 +75,7 @@ module sar_ctrl_reset_tb;
     task automatic check_half_cycles(input int count, input string when);
         repeat (count) begin
             @(clk);
-            #1;
+            #(SETTLE);
             check(when);
         end
     endtask
@@ -80,7 +83,7 @@ module sar_ctrl_reset_tb;
     initial begin
         #5;
         pd = 1'b1;
-        #1;
+        #(SETTLE);
         check("PD high, inputs and clock unknown");
 
         #10;
@@ -108,7 +111,7 @@ module sar_ctrl_reset_tb;
         @(posedge clk);
         #30;
         pd = 1'b1;
-        #1;
+        #(SETTLE);
         check("PD high again");
         check_half_cycles(6, "PD high again, clock running");
 

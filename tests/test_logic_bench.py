@@ -41,7 +41,8 @@ def write_bench(folder, body):
 
 def test_bench_runs(tmp_path):
     source = write_bench(tmp_path, '        $display("failures = 2");\n        $finish;')
-    count, output = logic_bench.run_bench("bench", [source.name], "failures", tmp_path, root=tmp_path)
+    run = logic_bench.Run("small", "bench", [source.name], "failures")
+    count, output = logic_bench.run_bench(run, tmp_path, root=tmp_path)
     assert count == 2
     assert "failures = 2" in output
 
@@ -53,10 +54,17 @@ def test_bench_runs(tmp_path):
 ])
 def test_bench_broken(tmp_path, body):
     source = write_bench(tmp_path, body)
+    run = logic_bench.Run("small", "bench", [source.name], "failures")
     with pytest.raises(logic_bench.BenchError):
-        logic_bench.run_bench("bench", [source.name], "failures", tmp_path, root=tmp_path)
+        logic_bench.run_bench(run, tmp_path, root=tmp_path)
 
 
 def test_missing_source(tmp_path):
+    run = logic_bench.Run("small", "bench", ["absent.sv"], "failures")
     with pytest.raises(logic_bench.BenchError):
-        logic_bench.run_bench("bench", ["absent.sv"], "failures", tmp_path, root=tmp_path)
+        logic_bench.run_bench(run, tmp_path, root=tmp_path)
+
+
+def test_missing_synthesis(tmp_path):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.write_gate_netlist(tmp_path, root=tmp_path)
