@@ -6,7 +6,6 @@ module sar_adc_logic_tb;
     localparam real PERIOD = 2.0 * HALF;
     localparam real QUARTER = HALF / 2.0;
     localparam real VREF = 1.2;
-    localparam real STEP = 0.001;
     localparam int MAX_PRINTED = 200;
     localparam int MAX_CYCLES = 60000;
 
@@ -92,21 +91,19 @@ module sar_adc_logic_tb;
     endtask
 
     // reference sequencer
-    // It steps 1 ps after each clock edge, so that a PD edge in the same time step is seen.
-    // When PD falls exactly at a rising edge the synchroniser may or may not count that edge,
-    // so the reference takes its choice from the first flop and reports it.
+    // it steps 1 ps after each clock edge, so that a PD edge in the same time step is seen.
+    // when PD falls exactly at a rising edge the synchroniser may or may not count that edge,
+    // so the reference takes the choice of the first flop and reports it
     int          ref_sync = 0;
     logic        ref_busy = 1'b0;
     int          ref_count = 0;
     logic        ref_done = 1'b0;
     logic [9:0]  ref_dout = '0;
     logic [9:0]  ref_code = '0;
-    logic        ref_forced = 1'b0;
-    logic        forced_busy;
-    int          forced_count;
-    int          launch_edges = 0;
-    int          edges_since_fall = 0;
-    event        ref_launched, ref_sampled, ref_finished;
+    logic        ref_deposit = 1'b0;
+    logic        deposit_busy;
+    int          deposit_count;
+    event        ref_sampled;
 
     task automatic reference_reset;
         ref_sync = 0;
@@ -114,7 +111,7 @@ module sar_adc_logic_tb;
         ref_count = 0;
         ref_done = 1'b0;
         ref_dout = '0;
-        ref_forced = 1'b0;
+        ref_deposit = 1'b0;
     endtask
 
     always @(posedge pd) reference_reset();
@@ -127,8 +124,6 @@ module sar_adc_logic_tb;
         if (pd === 1'b1) begin
             reference_reset();
         end else begin
-            if (clock_edge_time > pd_fall_time)
-                edges_since_fall++;
             ready_before = ref_sync >= 2;
             if (pd_fall_time < clock_edge_time) begin
                 ref_sync++;
@@ -142,22 +137,19 @@ module sar_adc_logic_tb;
             end
 
             if (ready_before) begin
-                busy = ref_forced ? forced_busy : ref_busy;
-                count = ref_forced ? forced_count : ref_count;
-                ref_forced = 1'b0;
+                busy = ref_deposit ? deposit_busy : ref_busy;
+                count = ref_deposit ? deposit_count : ref_count;
+                ref_deposit = 1'b0;
                 last = busy && count == 12;
                 launch = start && (!busy || last);
                 ref_done = last;
                 if (last) begin
                     ref_dout = ref_code;
                     conversions++;
-                    -> ref_finished;
                 end
                 if (launch) begin
                     ref_busy = 1'b1;
                     ref_count = 0;
-                    launch_edges = edges_since_fall;
-                    -> ref_launched;
                 end else if (busy && count < 12) begin
                     ref_busy = 1'b1;
                     ref_count = count + 1;
@@ -168,8 +160,6 @@ module sar_adc_logic_tb;
             end
         end
     end
-
-    always @(negedge pd) edges_since_fall = 0;
 
     // the input is held when the top reset opens, in half cycle 5
     always @(negedge clk) begin
@@ -239,6 +229,19 @@ module sar_adc_logic_tb;
             fail("d[5] set");
     end
 
+    // DONE spacing with START held high
+    logic spacing_check = 1'b0;
+    real last_done_time = -1.0;
+    int done_pulses = 0;
+
+    always @(posedge done) begin
+        done_pulses++;
+        if (spacing_check && last_done_time >= 0.0 && ($realtime - last_done_time - 13.0 * PERIOD > 0.002
+                                                        || last_done_time + 13.0 * PERIOD - $realtime > 0.002))
+            fail($sformatf("DONE %0.3f ns after the previous one, expected 13 cycles", $realtime - last_done_time));
+        last_done_time = $realtime;
+    end
+
     // stimulus helpers, inputs move 10 ns after a rising edge
     task automatic after_rise;
         @(posedge clk);
@@ -271,16 +274,6 @@ module sar_adc_logic_tb;
         expect_conversions(previous, 1, $sformatf("pulsed conversion of code %0d", code));
     endtask
 
-    // power-down pulse released 10 ns after a rising edge, then idle until the logic is ready
-    task automatic power_cycle(input int high_cycles);
-        after_rise();
-        set_pd(1'b1);
-        idle_cycles(high_cycles);
-        #10;
-        set_pd(1'b0);
-        idle_cycles(3);
-    endtask
-
     task automatic wait_time(input real moment);
         if (moment > $realtime)
             #(moment - $realtime);
@@ -292,9 +285,9 @@ module sar_adc_logic_tb;
         $finish;
     endtask
 
-    // sequence
+    // stimulus
     initial begin : stimulus
-        int previous;
+        int previous, pulses;
         real launch_time;
         int codes [$];
 
@@ -308,6 +301,9 @@ module sar_adc_logic_tb;
 
         // every code, back to back with START held high
         previous = conversions;
+        pulses = done_pulses;
+        spacing_check = 1'b1;
+        last_done_time = -1.0;
         vin = mid_code(0);
         after_rise();
         start = 1'b1;
@@ -318,7 +314,10 @@ module sar_adc_logic_tb;
         after_rise();
         start = 1'b0;
         idle_cycles(14);
+        spacing_check = 1'b0;
         expect_conversions(previous, 1024, "back-to-back sweep");
+        if (done_pulses - pulses != 1024)
+            fail($sformatf("back-to-back sweep: %0d DONE pulses, expected 1024", done_pulses - pulses));
 
         // single conversions around the range and the carries
         codes = '{0, 1023, 1, 1022, 31, 32, 511, 512, 15, 16, 63, 64, 127, 128, 255, 256,
@@ -411,6 +410,7 @@ module sar_adc_logic_tb;
             offsets = '{-0.002, 0.0, 0.002, PERIOD / 8.0, PERIOD / 4.0, HALF, 5.0 * PERIOD / 8.0,
                         PERIOD - 0.002};
             foreach (offsets[k]) begin
+                int sampling_edge;
                 previous = conversions;
                 vin = mid_code(200 + 61 * k);
                 after_rise();
@@ -424,12 +424,17 @@ module sar_adc_logic_tb;
                 else
                     wait_time(launch_time + offsets[k]);
                 set_pd(1'b0);
-                @(ref_launched);
-                if (offsets[k] == 0.0 ? launch_edges < 2 || launch_edges > 3 : launch_edges != 3)
+                sampling_edge = 0;
+                while (smp !== 1'b1 && sampling_edge < 6) begin
+                    @(posedge clk);
+                    #0.002;
+                    sampling_edge++;
+                end
+                if (offsets[k] == 0.0 ? sampling_edge < 2 || sampling_edge > 3 : sampling_edge != 3)
                     fail($sformatf("PD released %0.3f ns after a rising edge: first sampling at rising edge %0d",
-                                   offsets[k], launch_edges));
+                                   offsets[k], sampling_edge));
                 $display("PD released %0.3f ns after a rising edge: first sampling at rising edge %0d after PD fell",
-                         offsets[k], launch_edges);
+                         offsets[k], sampling_edge);
                 @(ref_sampled);
                 after_rise();
                 start = 1'b0;
@@ -457,11 +462,12 @@ module sar_adc_logic_tb;
                 #10;
                 start = start_values[k];
                 wait_time(launch_time + 2 * (4 + k) * HALF + QUARTER);
+                // a deposit, which the next clock edge overwrites
                 converter.control.busy = busy_values[k];
                 converter.control.count = count_values[k];
-                forced_busy = busy_values[k];
-                forced_count = count_values[k];
-                ref_forced = 1'b1;
+                deposit_busy = busy_values[k];
+                deposit_count = count_values[k];
+                ref_deposit = 1'b1;
                 after_rise();
                 vin = mid_code(950 - 97 * k);
                 after_rise();
