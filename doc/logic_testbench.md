@@ -1,6 +1,6 @@
 # Logic testbench and reset test
 
-The control logic `rtl/sar_ctrl.sv` is verified in Icarus Verilog by two testbenches. The command bench `logic` (`scripts/logic_bench.py`) compiles both from source in its run folder, runs them with vvp and prints the figures `failures` and `unknown_outputs`. It exits non-zero, and prints no figure for that bench, when a compile or a run fails or a count line is missing. The rows logic_bench and logic_reset hold both figures at zero, at tt only, because an event simulator has no process corner.
+The control logic `rtl/sar_ctrl.sv` is verified in Icarus Verilog by two testbenches. The command bench `logic` (`scripts/logic_bench.py`) compiles both from source in its run folder, runs them with vvp and prints the figures `failures` and `unknown_outputs`. It exits non-zero, and prints no figure from that testbench, when a compile or a run fails or a count line is missing. The rows logic_bench and logic_reset hold both figures at zero, at tt only, because an event simulator has no process corner.
 
 ## Logic testbench
 
@@ -14,7 +14,7 @@ Half cycle 0 is the rising CLK edge at which START is seen high. The expected le
 | en | the inverse of smp |
 | rst | low in half cycles 5 to 25, high otherwise and while PD is high |
 | latch_clk | high in half cycles 7, 9 ... 25 |
-| d | zero in half cycles 0 to 5; from half cycle 6 the bits already decided and one trial bit, MSB first, on d10..d6 and d4..d0; d5 always low |
+| d | zero in half cycles 0 to 5, then the bits already decided and one trial bit, MSB first, on d10..d6 and d4..d0 (d5 is never set) |
 | done | high in half cycles 26 and 27 |
 | dout | loaded in half cycle 26 and held until the next DONE, cleared at once when PD rises |
 
@@ -39,12 +39,12 @@ Each failing check prints one line with its time and what differed (the first 20
 
 The synchroniser releases the logic on the second rising CLK edge after PD falls, and START is first seen at the third. The testbench counts the rising edges after PD falls up to the one at which smp rises.
 
-| PD falls, after a rising edge | First sampling edge |
+| PD falls, after a rising edge (T = 153.8 ns) | First sampling edge |
 |---|---|
 | -2 ps, 2 ps, T/8, T/4, T/2, 5T/8, T - 2 ps | 3 |
 | 0 ps, in the same time step | 2 |
 
-When PD falls in the same time step as the edge, Icarus lets the first flop see PD low at that edge, so that edge counts and the logic samples one edge earlier. In silicon this case is the metastable one, and either edge is correct because the second flop settles before the logic leaves reset. The testbench accepts the second or third edge there, requires the third everywhere else, and prints which it found.
+When PD falls in the same time step as the edge, Icarus lets the first flop see PD low at that edge, so that edge counts and the logic samples one edge earlier. In silicon this is the metastable case, and either edge is correct, because the first flop has a whole clock period to settle before the second one samples it. The testbench accepts the second or third edge there, requires the third everywhere else, and prints which it found.
 
 ## Reset test
 
