@@ -41,12 +41,12 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - PD released asynchronously near a CLK edge could leave the sequencer in a partial state, and unused states had no exit.
      - moderate
      - Two-flop reset synchroniser with asynchronous assert and synchronous release. PD reaches the bias directly and is high during power-up. Unused states return to idle.
-     - not covered yet: the logic bench and the Icarus reset test are not built (signoff/pending, logic_bench and logic_reset). The wakeup bench releases PD away from a CLK edge only.
+     - logic bench (logic_bench): PD released at eight points of one clock period, and the unused sequencer states deposited mid-conversion with START low and high. Icarus reset test (logic_reset) on the RTL and on the Yosys gate netlist. Both in doc/logic_testbench.md.
    * - 7
      - DOUT was documented as valid until the next DONE, but PD clears it.
      - moderate
      - DOUT is documented as valid until the next DONE or until PD rises.
-     - not covered yet: the logic bench is not built (signoff/pending, logic_bench)
+     - logic bench (logic_bench): PD raised in each of the 28 half cycles of a conversion, DOUT and DONE checked low at once
    * - 8
      - The kit's random MIM mismatch gives a 3 sigma DNL of about 0.5 LSB or more with 5 x 5 um units.
      - moderate
