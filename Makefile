@@ -6,10 +6,10 @@ RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.v
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim gates layout layout-png test check convert crossings clean
+.PHONY: all cosim flow gates synth layout layout-png test check convert crossings clean
 .DELETE_ON_ERROR:
 
-all: cosim gates layout
+all: cosim flow gates layout
 
 cosim: build/sar_ctrl_cosim.so
 
@@ -42,12 +42,35 @@ build/$(LIBERTY):
 	mkdir -p build
 	ln -sf $(STD_CELLS)/lib/$(LIBERTY) $@
 
+FLOW_RESULTS := build/flow/results/sky130hd/sar_ctrl/base
+
+flow: $(FLOW_RESULTS)/6_final.odb
+
+# the stock flow runs from its own Makefile with every output under build/flow,
+# and starts afresh so that a run never mixes old and new steps
+$(FLOW_RESULTS)/6_final.odb: rtl/sar_ctrl.sv flow/config.mk flow/constraint.sdc
+	test -n "$(FLOW_HOME)"
+	rm -rf build/flow
+	mkdir -p build/flow
+	cd build/flow && TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+		WORK_HOME=. PDK_ROOT=$(PDK_ROOT) finish > flow.log 2>&1 || (tail -30 flow.log; exit 1)
+	test -f $@
+
+$(FLOW_RESULTS)/6_final.v: $(FLOW_RESULTS)/6_final.odb
+	test -f $@
+
+build/sar_ctrl_routed.json: $(FLOW_RESULTS)/6_final.v scripts/routed_ctrl.ys build/$(LIBERTY)
+	yosys -q -l build/routed_ctrl.log -s scripts/routed_ctrl.ys
+
+build/sar_ctrl_gates.spice: build/sar_ctrl_routed.json scripts/gate_netlist.py
+	python3 scripts/gate_netlist.py build/sar_ctrl_routed.json $(STD_CELLS)/spice/sky130_fd_sc_hd.spice $@
+
+# plain yosys synthesis for a quick cell count, by hand
+synth: build/sar_ctrl_synth.json
+
 # yosys abc hangs when TMPDIR is long
 build/sar_ctrl_synth.json: rtl/sar_ctrl.sv scripts/synth_ctrl.ys build/$(LIBERTY)
 	TMPDIR=/tmp yosys -q -l build/synth_ctrl.log -s scripts/synth_ctrl.ys
-
-build/sar_ctrl_gates.spice: build/sar_ctrl_synth.json scripts/gate_netlist.py
-	python3 scripts/gate_netlist.py build/sar_ctrl_synth.json $(STD_CELLS)/spice/sky130_fd_sc_hd.spice $@
 
 test:
 	python3 -m pytest -q tests
@@ -84,4 +107,6 @@ crossings: cosim layout
 clean:
 	rm -rf build/sar_ctrl_cosim.so build/sar_ctrl_cosim_obj_dir build/$(LIBERTY)
 	rm -f build/sar_ctrl_synth.json build/synth_ctrl.log build/sar_ctrl_gates.spice
+	rm -f build/sar_ctrl_routed.json build/routed_ctrl.log
+	rm -rf build/flow
 	rm -rf build/layout

@@ -19,6 +19,8 @@ KIT = """\
 .ends
 .subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO
 .ends
+.subckt sky130_fd_sc_hd__tapvpwrvgnd_1 VGND VPWR
+.ends
 """
 
 
@@ -135,6 +137,21 @@ def test_bus_bits_keep_their_index(tmp_path):
     status, text = run(tmp_path, design)
     assert status == 0
     assert "x1 pd VSS VSS VDD VDD d10 sky130_fd_sc_hd__inv_1" in body(text)
+
+
+def test_routed_names_and_supply_only_cells(tmp_path):
+    # as in the flow's routed netlist: escaped register names, buffer nets, a tap cell
+    design = small_design()
+    module = design["modules"]["sar_ctrl"]
+    module["cells"]["\\ready$_DFF_PP0_"] = module["cells"].pop("flop")
+    module["cells"]["tap_1"] = {"type": "sky130_fd_sc_hd__tapvpwrvgnd_1", "connections": {}}
+    module["netnames"]["\\net35"] = {"hide_name": 0, "bits": [40]}
+    del module["netnames"]["ready"]
+    status, text = run(tmp_path, design)
+    assert status == 0
+    lines = body(text)
+    assert "x4 clk comp net35 VSS VSS VDD VDD smp sky130_fd_sc_hd__dfrtp_1" in lines
+    assert "x5 VSS VDD sky130_fd_sc_hd__tapvpwrvgnd_1" in lines
 
 
 def test_missing_cell_fails(tmp_path, capsys):
