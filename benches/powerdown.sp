@@ -1,7 +1,9 @@
 sar_adc powerdown: pin currents with power-down high and the clock stopped, after one conversion
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/sar_adc.spice
-* the logic as its gate netlist in the kit's cells, so that its leakage counts
+* the logic as the routed netlist of the flow in the kit's cells, so that its leakage counts.
+* The netlist leaves out tap and fill cells, which hold no devices in the kit's spice,
+* and the flow places no decap cells.
 .include $ROOT/build/sar_ctrl_gates.spice
 
 * gear, because trapezoidal ringing in the supply current can outlast the run
