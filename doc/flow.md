@@ -1,0 +1,49 @@
+# Place and route of sar_ctrl
+
+The control logic is placed and routed by the stock OpenROAD-flow-scripts flow for sky130hd, from its own synthesis of `rtl/sar_ctrl.sv` to the routed and extracted block. `make flow` runs it with the design settings in `flow/config.mk` and the constraints in `flow/constraint.sdc`, and writes every result, report and log under `build/flow`. The run starts afresh each time, uses one thread and gives the same DEF, netlist and SPEF on every run. It takes about 75 s on one core.
+
+`make all` includes the flow, because the powerdown testbench needs the routed netlist when the gate netlist is built. `scripts/routed_ctrl.ys` reads `6_final.v` with the tt Liberty for the pin directions, and `scripts/gate_netlist.py` maps it onto the kit's cell SPICE as `build/sar_ctrl_gates.spice`. The netlist leaves out the tap and fill cells, which hold no devices in the kit's SPICE, and the flow places no decap cells.
+
+## Constraints
+
+Every pin of the block meets a sky130_fd_sc_hd__buf_2 of the top level. The comparator latch fires in the clk-low half, so comp is timed from the falling edge.
+
+| Item | Value |
+|---|---|
+| clk | 153.85 ns (6.5 MHz) |
+| input driver | sky130_fd_sc_hd__buf_2 |
+| output load | 5 fF (buf_2 input and wire) |
+| start, pd input delay | 0 to 46.2 ns after the rising edge |
+| comp input delay | 0 to 46.2 ns after the falling edge |
+| output delay | 0 to 46.2 ns before the rising edge |
+| pd hold | not checked, because the release passes the two-flop synchroniser |
+| derate | 5% early and late |
+
+The flow repairs timing at two corners, slow (sky130_fd_sc_hd__ss_100C_1v60) and fast (sky130_fd_sc_hd__ff_n40C_1v95), with a hold margin of 0.2 ns. The kit has no 125 C Liberty for sky130_fd_sc_hd, so the slow corner is the 100 C one. The parasitics come from one extraction with the platform's RCX rules, which both corners use.
+
+## Flow bench
+
+The flow bench (`scripts/flow_bench.py`, command bench `flow`) reads the flow's results and prints the figures below. It times the final database with its SPEF in OpenSTA (`scripts/flow_sta.tcl`) at each corner, takes the routing violations from the last iteration of the detailed router, and computes the power with the tt Liberty. The power assumes continuous conversions with start held high, pd low, comp toggling half the cycles, and the activity of every other net propagated by OpenSTA. The bench fails when a result is missing or older than the RTL, the configuration or the constraints, when the router's log and report disagree, and when a line of a report cannot be read.
+
+| Figure | Value |
+|---|---|
+| setup slack, slow | 28.467 ns |
+| setup slack, fast | 29.991 ns |
+| hold slack, slow | 0.537 ns |
+| hold slack, fast | 0.210 ns |
+| routing violations | 0 |
+| logic power at tt, 6.5 MHz | 17.71 uW |
+
+All figures come from the routed and extracted layout. The worst setup path runs from released, the falling-edge flip-flop of the top-plate release, to rst, and has half a cycle less the output delay. The worst hold path is the second stage of the reset synchroniser, which the flow's hold margin sets.
+
+## Block
+
+| Item | Value |
+|---|---|
+| die | 63.5 x 63.5 um |
+| cell area | 1953 um2, 56% of the core |
+| flip-flops | 32 (31 dfrtp_1, 1 dfrtn_1) |
+| logic cells | 197, of which 120 gates, inverters and tie cells, 12 clock tree cells and 33 buffers from timing repair (28 of them at the ports) |
+| tap cells | 46 |
+
+With the routed netlist, the powerdown testbench (`benches/powerdown.sp`, extracted array, other blocks as schematics) gives 0.837 uA at ff_hot against 5 uA. With the Yosys netlist it gave 0.70 uA.
