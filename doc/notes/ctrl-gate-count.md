@@ -6,4 +6,4 @@ The extra gates come from the enable multiplexers of the ten DOUT flip-flops and
 
 The overrun costs area and a little leakage only. With pd high and clk stopped the gate netlist leaked 0.14 uA at ff_hot against the 2.5 uA budget, in a run of the logic alone that is not kept. In the powerdown testbench (benches/powerdown.sp, schematic, the logic as its gate netlist) the whole macro draws 0.696 uA at ff_hot, of which the logic cells take 0.136 uA (split by scripts/powerdown_probe.py). A one-hot trial pointer or clock-gated DOUT flip-flops could remove some of these gates, but neither was tried.
 
-The powerdown testbench now takes the routed netlist of the flow, 197 logic cells with the port, clock and repair buffers (Place and route of sar_ctrl, Block). There the whole macro draws 0.837 uA at ff_hot (benches/powerdown.sp, extracted array, other blocks as schematics).
+The powerdown testbench now takes the routed netlist of the flow, 197 logic cells with the port, clock and repair buffers (Place and route of sar_ctrl, Block). There the whole macro draws 0.837 uA at ff_hot and the logic cells 0.277 uA (benches/powerdown.sp, extracted array, other blocks as schematics, split by scripts/powerdown_probe.py).
