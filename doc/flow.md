@@ -46,4 +46,4 @@ All figures come from the routed and extracted layout. The worst setup path runs
 | logic cells | 197, of which 120 gates, inverters and tie cells, 12 clock tree cells and 33 buffers from timing repair (28 of them at the ports) |
 | tap cells | 46 |
 
-With the routed netlist, the powerdown testbench (`benches/powerdown.sp`, extracted array, other blocks as schematics) gives 0.837 uA at ff_hot against 5 uA. The logic cells draw 0.277 uA of it, and the eight clkbuf_8 of the clock tree 62 nA of that (`scripts/powerdown_probe.py --split`, window 5 to 6 us). The Yosys netlist of plain synthesis drew 0.136 uA in the same testbench. At tt the macro draws 0.0058 uA and at ss_cold 0.040 uA, most of the latter in the two hold delay cells.
+With the routed netlist, the powerdown testbench (`benches/powerdown.sp`, extracted array, other blocks as schematics) gives 0.837 uA at ff_hot against 5 uA. The logic cells draw 0.277 uA of it, and the eight clkbuf_8 of the clock tree 62 nA of that (`scripts/powerdown_probe.py --split`, window 5 to 6 us). With the Yosys netlist of plain synthesis the same testbench gave 0.70 uA, 0.136 uA of it in the logic. At tt the macro draws 0.0058 uA and at ss_cold 0.040 uA, most of the latter in the two hold delay cells.
