@@ -35,8 +35,8 @@ The plan was reviewed before design work by reviewers who saw only the specifica
    * - 5
      - The power-down current left out the leakage of the control logic. The cosimulated logic draws nothing, while about 30 flip-flops and 80 kit gates leak 1.6 to 3.2 uA at ff_hot.
      - serious
-     - The powerdown bench simulates a Yosys gate netlist of sar_ctrl in the kit's cell SPICE, built from the RTL by ``make gates``. Analog share 1.5 uA.
-     - powerdown bench at every corner (powerdown_current)
+     - The powerdown bench simulates a gate netlist of sar_ctrl in the kit's cell SPICE, first from Yosys and now the routed netlist of the flow (``make all``). Analog share 1.5 uA.
+     - powerdown bench at every corner (powerdown_current), with the routed netlist of the OpenROAD flow since it exists (0.837 uA at ff_hot, doc/flow.md)
    * - 6
      - PD released asynchronously near a CLK edge could leave the sequencer in a partial state, and unused states had no exit.
      - moderate

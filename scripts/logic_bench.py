@@ -84,13 +84,13 @@ def run_bench(run, workdir, root=ROOT, name=None):
     return read_count(ran.stdout, run.count), ran.stdout
 
 
-# the gate netlist of make all, written out as Verilog in the run folder
+# the routed netlist of make all, written out as Verilog in the run folder
 def write_gate_netlist(workdir, root=ROOT):
-    synthesised = root / "build/sar_ctrl_synth.json"
-    if not synthesised.is_file():
-        raise BenchError(f"{synthesised} is missing, run make all first")
+    routed = root / "build/sar_ctrl_routed.json"
+    if not routed.is_file():
+        raise BenchError(f"{routed} is missing, run make all first")
     netlist = workdir / GATE_NETLIST
-    script = f"read_json {synthesised}; write_verilog -noattr {netlist}"
+    script = f"read_json {routed}; write_verilog -noattr {netlist}"
     done = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
     if done.returncode != 0 or not netlist.is_file():
         raise BenchError(f"yosys did not write {netlist}:\n{done.stdout.strip()}\n{done.stderr.strip()}")

@@ -65,6 +65,6 @@ def test_missing_source(tmp_path):
         logic_bench.run_bench(run, tmp_path, root=tmp_path)
 
 
-def test_missing_synthesis(tmp_path):
+def test_missing_routed_netlist(tmp_path):
     with pytest.raises(logic_bench.BenchError):
         logic_bench.write_gate_netlist(tmp_path, root=tmp_path)

@@ -50,7 +50,7 @@ When PD falls in the same time step as the edge, Icarus lets the first flop see 
 
 `tb/sar_ctrl_reset_tb.sv` starts sar_ctrl with every input unknown, raises PD with the clock still unknown, then runs the clock with PD high, releases PD and makes one conversion. comp stays unknown until the first latch clock, as the comparator latch does. All 26 output bits are checked for X or Z after each input change and in every half cycle, while PD is high, after the release and during the conversion. `unknown_outputs` is the number of bits found unknown at any check. The test stops without a count if the conversion gives no DONE pulse.
 
-The same test runs on the Yosys gate netlist (`build/sar_ctrl_synth.json` from `make all`, written out as Verilog in the run folder) with the kit's functional cell models and a unit delay of 1 ns, and waits 10 ns after each change there. Its count is added to that of the RTL.
+The same test runs on the routed netlist of the OpenROAD flow (`build/sar_ctrl_routed.json` from `make all`, written out as Verilog in the run folder) with the kit's functional cell models and a unit delay of 1 ns, and waits 10 ns after each change there. Its count is added to that of the RTL.
 
 ## Results
 
