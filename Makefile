@@ -6,7 +6,7 @@ RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.v
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim gates layout layout-png test check convert crossings clean
+.PHONY: all cosim gates layout layout-png test check convert crossings model-mc clean
 .DELETE_ON_ERROR:
 
 all: cosim gates layout
@@ -79,6 +79,20 @@ crossings: cosim layout
 	echo $$status > build/crossings/sim.status
 	python3 scripts/crossings.py --config $(CROSSING_CONFIG) --run build/crossings \
 		--benches $(CROSSING_BENCHES) --out doc/crossings.md
+
+# model dnl over the mim mismatch of the weights bench, outside CI
+# a sample that misses the array's own row makes signoff sim exit 1, which must not stop
+# the record, so the script checks instead that every sample ran and printed its weights
+MC_SAMPLES ?= 100
+MC_JOBS ?= 2
+
+model-mc: layout
+	rm -rf build/model_mc
+	mkdir -p build/model_mc
+	signoff sim signoff/sar_cdac.toml weights --samples $(MC_SAMPLES) --corner tt \
+		-j $(MC_JOBS) --out build/model_mc/sim > build/model_mc/sim.log 2>&1 || true
+	python3 scripts/model_mc.py --run build/model_mc/sim --samples $(MC_SAMPLES) \
+		--work build/model_mc/model --jobs $(MC_JOBS) --out doc/model_mc.md
 
 # build/ also holds sign-off runs, so only these outputs are removed
 clean:

@@ -156,8 +156,8 @@ def model_arguments(env, weights, alpha, offset_mv, offset_alpha, noise_uv=0.0, 
 
 # model runs
 
-def compile_model(env):
-    directory = Path(env["SIGNOFF_DIR"])
+def compile_model(directory):
+    directory = Path(directory)
     sources = [str(ROOT / source) for source in MODEL_SOURCES]
     result = subprocess.run(["iverilog", "-g2012", "-o", "model.vvp", *sources], cwd=directory,
                             capture_output=True, text=True)
@@ -165,12 +165,12 @@ def compile_model(env):
         raise BenchError(f"iverilog failed: {result.stderr.strip()}")
 
 
-def run_model(env, mode, record, arguments):
-    directory = Path(env["SIGNOFF_DIR"])
+def run_model(directory, mode, record, arguments):
+    directory = Path(directory)
     (directory / record).unlink(missing_ok=True)
     result = subprocess.run(["vvp", "-n", "model.vvp", f"+mode={mode}", f"+record={record}",
                              *arguments], cwd=directory, capture_output=True, text=True)
-    (directory / f"model_{mode}.log").write_text(result.stdout + result.stderr)
+    (directory / f"{Path(record).stem}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or f"bench: {mode} done" not in result.stdout:
         raise BenchError(f"model run {mode} failed: {(result.stdout + result.stderr).strip()[-300:]}")
     return directory / record
@@ -194,11 +194,12 @@ def model_bench(env):
     offset_mv, offset_alpha = offset_parameters(env)
     noise_uv = noise_parameters(env)
     print_parameters(weights, alpha, offset_mv, offset_alpha, noise_uv, sample_cap, env)
-    compile_model(env)
+    compile_model(env["SIGNOFF_DIR"])
 
     # static linearity with the offset alone, because any noise would blur the transitions
     static = model_arguments(env, weights, alpha, offset_mv, offset_alpha)
-    levels, resolution = adc_metrics.read_transitions(run_model(env, "transitions", "transitions.txt", static))
+    record = run_model(env["SIGNOFF_DIR"], "transitions", "transitions.txt", static)
+    levels, resolution = adc_metrics.read_transitions(record)
     result = adc_metrics.linearity(levels, 10, resolution)
     print(f"model: widest code {result.dnl_max_code}, narrowest code {result.dnl_min_code}, "
           f"missing {result.missing or 'none'}, transitions found within {resolution} lsb")
@@ -208,7 +209,7 @@ def model_bench(env):
     print(f"inl_max_lsb = {result.inl_max:.4f}")
 
     dynamic = model_arguments(env, weights, alpha, offset_mv, offset_alpha, noise_uv, sample_cap)
-    codes = adc_metrics.read_codes(run_model(env, "sine", "sine.txt", dynamic))
+    codes = adc_metrics.read_codes(run_model(env["SIGNOFF_DIR"], "sine", "sine.txt", dynamic))
     if codes.size != 4096:
         raise BenchError(f"the sine record holds {codes.size} codes, not 4096")
     print(f"sndr_db = {adc_metrics.sndr(codes, 409):.2f}")
@@ -247,12 +248,13 @@ def agreement_bench(env):
     weights, alpha, sample_cap = array_parameters(env)
     offset_mv, offset_alpha = offset_parameters(env)
     print_parameters(weights, alpha, offset_mv, offset_alpha, 0.0, sample_cap, env)
-    compile_model(env)
+    compile_model(env["SIGNOFF_DIR"])
 
     # devices are silent in an ngspice transient, so the model runs without noise as well
     (Path(env["SIGNOFF_DIR"]) / "inputs.txt").write_text("".join(f"{level:.9g}\n" for level in inputs))
     arguments = model_arguments(env, weights, alpha, offset_mv, offset_alpha)
-    model = adc_metrics.read_codes(run_model(env, "dc", "dc.txt", arguments + ["+inputs=inputs.txt"]))
+    record = run_model(env["SIGNOFF_DIR"], "dc", "dc.txt", arguments + ["+inputs=inputs.txt"])
+    model = adc_metrics.read_codes(record)
     if model.size != 8:
         raise BenchError(f"the model gave {model.size} codes, not 8")
 
