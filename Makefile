@@ -83,7 +83,7 @@ crossings: cosim layout
 # model dnl over the mim mismatch of the weights bench, outside CI
 # a sample that misses the array's own row makes signoff sim exit 1, which must not stop
 # the record, so the script checks instead that every sample ran and printed its weights
-MC_SAMPLES ?= 100
+MC_SAMPLES ?= 200
 MC_JOBS ?= 2
 
 model-mc: layout

@@ -201,8 +201,9 @@ def model_bench(env):
     record = run_model(env["SIGNOFF_DIR"], "transitions", "transitions.txt", static)
     levels, resolution = adc_metrics.read_transitions(record)
     result = adc_metrics.linearity(levels, 10, resolution)
+    missing = ", ".join(map(str, result.missing[:10])) + (", ..." if len(result.missing) > 10 else "")
     print(f"model: widest code {result.dnl_max_code}, narrowest code {result.dnl_min_code}, "
-          f"missing {result.missing or 'none'}, transitions found within {resolution} lsb")
+          f"missing {missing or 'none'}, transitions found within {resolution} lsb")
     print(f"dnl_max_lsb = {result.dnl_max:.4f}")
     print(f"dnl_min_lsb = {result.dnl_min:.4f}")
     print(f"missing_codes = {len(result.missing)}")
