@@ -86,7 +86,7 @@ def write_record(path, samples, results, carries):
         f"| Samples with a missing code | {int(np.count_nonzero(missing))} |",
         f"| Largest DNL, mean and sigma | {dnl_max.mean():.3f} LSB, {dnl_max.std(ddof=1):.3f} LSB |",
         f"| Smallest DNL, mean and sigma | {dnl_min.mean():.3f} LSB, {dnl_min.std(ddof=1):.3f} LSB |",
-        f"| Worst major-carry DNL of the weights bench, mean and sigma | "
+        f"| Worst major-carry DNL of the weights bench (signed), mean and sigma | "
         f"{np.mean(carries):.3f} LSB, {np.std(carries, ddof=1):.3f} LSB |",
         f"| Worst sample | {worst}: DNL {worst_result.dnl_max:+.3f} LSB at code "
         f"{worst_result.dnl_max_code}, {worst_result.dnl_min:+.3f} LSB at code {worst_result.dnl_min_code} |",
