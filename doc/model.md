@@ -54,7 +54,7 @@ Command benches of `signoff/sar_adc.toml`, run with `signoff sim` at one corner 
 | missing_codes | 0 | 0 | 0 | 0 |
 | inl_max_lsb | 0.0087 | 0.0342 | 0.0503 | |
 | sndr_db | 60.47 | 60.82 | 59.99 | 55 (58 at tt, stretch) |
-| max_diff_lsb (agreement) | 1 | 1 | not run | 1 |
+| max_diff_lsb (agreement) | 1 | 1 | 0 | 1 |
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -66,7 +66,7 @@ Command benches of `signoff/sar_adc.toml`, run with `signoff sim` at one corner 
 
 The model bench takes about 45 s at each corner, of which the offset deck takes most, the transition search about 6 s and the sine about 1.5 s. The agreement bench takes about 2 min at each corner.
 
-The offset of about -0.4 LSB at VIN puts every mid-code input about 0.1 LSB below the model's next transition, which is close to the offset deck's resolution of +-0.1 LSB at VIN. A difference of one code is therefore expected wherever the transistors sit 0.1 LSB lower. At tt the eighth input (code 767.5) converts to 768 on transistors and to 767 in the model, whose transition to 768 lies at 767.59 LSB. At ss_cold the transistors give one code more than the model at codes 703 and 127, whose five LSB bits are all ones, and agree at the other six inputs.
+The offset of about -0.4 LSB at VIN puts every mid-code input about 0.1 LSB below the model's next transition, which is close to the offset deck's resolution of +-0.1 LSB at VIN. A difference of one code is therefore expected wherever the transistors sit 0.1 LSB lower. At tt the eighth input (code 767.5) converts to 768 on transistors and to 767 in the model, whose transition to 768 lies at 767.59 LSB. At ss_cold the transistors give one code more than the model at codes 703 and 127, whose five LSB bits are all ones, and agree at the other six inputs. At ff_hot the offset of -0.64 LSB moves every input above its next transition, and both give the ideal code plus one at all eight inputs.
 
 ## Monte Carlo over the MIM mismatch
 
