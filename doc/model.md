@@ -27,15 +27,15 @@ Every parameter is taken at the corner of the run from simulations on the extrac
 
 The offset deck finds the VCM step at which the first decision flips and refers it to VIN through its own alpha, so the product of the two is the offset at the comparator input, charge injection of the top reset included. Its ramp moves in 0.2 mV steps, so the offset is known to 0.1 mV at the comparator (0.1 LSB at VIN).
 
-The sampled noise is set by the top reset, which opens first. It leaves a charge noise of kT C_top on the top plate, and C_top is the sampling capacitance over alpha, so at VIN the noise equals that of kT/C on alpha times the sampling capacitance (33 uV at tt). The reset of x adds far less, because the bridge divides it by about 32, and it is left out.
+The sampled noise is set by the top reset, which opens first. It leaves a charge noise of kT C_top on the top plate, and C_top is the sampling capacitance over alpha, so at VIN the noise equals that of kT/C on alpha times the sampling capacitance (33.4 uV at tt in the model bench). The reset of x adds far less, because the bridge divides it by about 32, and it is left out.
 
 ## Model bench
 
 The command bench `model` (`scripts/model_bench.py model`) runs the weights, offset and noise decks and the capacitance deck at its corner, one after another, through the sign-off header and cell netlist. Each deck's own includes of cells are dropped, since the netlist holds them. A missing or repeated figure, an ngspice error line or a non-zero exit fails the bench. The bench then compiles the model with Icarus and runs it twice.
 
-The static figures come from the code-transition levels, not from a histogram. With noise, a histogram would need far more than 10^5 hits a code to judge 0.5 LSB to a few hundredths. The model is deterministic with its noise off, and its code never falls as vin rises, so each transition T(c), the least input that gives code c or more, is found by bisection to 1e-4 LSB. The comparator offset stays on, since it only shifts every transition. DNL is each code width over the mean width of codes 1 to 1022, less one, so a gain error does not show. INL is taken against the line through the end transitions. A code narrower than twice the search step is missing.
+The static figures come from the code-transition levels, not from a histogram. A histogram would need about 1000 hits a code (10^6 conversions) to judge 0.5 LSB to a few hundredths, and with the noise on it would blur the code edges. The model is deterministic with its noise off, and its code never falls as vin rises, so each transition T(c), the least input that gives code c or more, is found by bisection to 1e-4 LSB. The comparator offset stays on, since it only shifts every transition. DNL is each code width over the mean width of codes 1 to 1022, less one, so a gain error does not show. INL is taken against the line through the end transitions. A code narrower than twice the search step is missing.
 
-SNDR comes from 4096 conversions of a -0.5 dBFS sine of 409 cycles, at 500 kS/s with START held, with offset, comparator noise and kT/C noise on. No window is applied. The signal is the single bin 409, DC is left out, and every other bin up to Nyquist counts as noise and distortion. An ideal 10-bit quantiser gives 61.45 dB in the same testbench.
+SNDR comes from 4096 conversions of a -0.5 dBFS sine of 409 cycles, at 500 kS/s with START held, with offset, comparator noise and kT/C noise on. No window is applied. The signal is the single bin 409, DC is left out, and every other bin up to Nyquist counts as noise and distortion. The testbench with its default, ideal parameters gives 61.45 dB, the SNDR of an ideal 10-bit quantiser at -0.5 dBFS.
 
 The measurement code is `scripts/adc_metrics.py`, with its tests in `tests/test_adc_metrics.py`.
 
@@ -45,7 +45,7 @@ The command bench `agreement` runs the convert deck (transistors, extracted arra
 
 ## Results
 
-Command benches of `signoff/sar_adc.toml`, run with `signoff sim` at one corner each. The bit weights, alpha and sampling capacitance come from the extracted array, and the offset and noise from schematic comparator blocks on the extracted array.
+The figures come from the command benches of `signoff/sar_adc.toml`, run with `signoff sim` at one corner each, except the agreement at ff_hot, which comes from the clean run of `signoff run --only faults`. The bit weights, alpha and sampling capacitance come from the extracted array, and the offset and noise from schematic comparator blocks on the extracted array.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
