@@ -51,17 +51,17 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - The kit's random MIM mismatch gives a 3 sigma DNL of about 0.5 LSB or more with 5 x 5 um units.
      - moderate
      - 8 x 8 um units. DNL from extracted ratios budgeted at 0.15 LSB, and a model Monte Carlo over the MIM mismatch as a make target outside CI.
-     - not covered yet: the model and the drawn array are not built (signoff/pending, dnl_max, dnl_min, missing_codes)
+     - model bench (dnl_max, dnl_min, missing_codes) with the weights of the extracted array at every corner, and ``make model-mc``, 200 MIM mismatch samples at tt, all within 0.5 LSB with no missing code (doc/model_mc.md)
    * - 9
      - The comparator noise was budgeted at the comparator input, but alpha scales it up at VIN, so 250 uV there gave less than 58 dB.
      - moderate
      - Preamplifier noise 200 uV rms or less at its input, 270 uV at VIN, about 59 dB at tt.
-     - not covered yet: the model bench is not built (signoff/pending, sndr)
+     - model bench (sndr, and the stretch row sndr_typical at tt), with the comparator noise from the noise deck and kT/C noise of the sampling capacitance
    * - 10
      - A stray capacitance from an LSB bottom plate to the top plate changes that plate's weight without changing any MIM value. 2.5 fF from bl4 to top makes its weight 16.6 LSB, so DNL is +0.6 LSB at 15 to 16 and -0.6 LSB at 31 to 32, while a model built from the extracted MIM values alone reports an ideal array.
      - serious
      - Every bit weight of the model is taken from the complete extracted netlist of the array, node-to-node strays included: each bottom plate is stepped, the top-plate response is measured and normalised to the response to a VIN step.
-     - weights bench on the extracted array, the array's own row weights_carry_dnl in signoff/sar_cdac.toml (worst major-carry DNL within 0.15 LSB at every corner), and the layout fault tests/faults/layout_bl0_beside_top.patch, which runs the bl0 wire under the top bus and is caught by that row. The model rows (dnl_max, dnl_min) that carry these weights into the transfer function are not built yet (signoff/pending).
+     - weights bench on the extracted array, the array's own row weights_carry_dnl in signoff/sar_cdac.toml (worst major-carry DNL within 0.15 LSB at every corner), and the layout fault tests/faults/layout_bl0_beside_top.patch, which runs the bl0 wire under the top bus and is caught by that row. The model bench takes every bit weight from its own run of the weights deck at its corner and carries them into dnl_max, dnl_min and missing_codes.
 
    * - 11
      - In the convert bench at tt, conversion 7 (VIN at code 1019), the pull-downs of bm3..be acted 2.5 ns after sampling ended while bm4 still floated. bm4 followed the top plate down to about 0.4 V, and the top plate reached -0.18 V at tt and -0.27 V at sf, 1.62 V, -40 C. The plan's argument that the two equal groups keep the top plate within the rails ignored a floating plate.
@@ -92,7 +92,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - The array's row at 0.25 LSB and a 3 sigma MIM mismatch of 0.31 LSB at the MSB transition add to 0.56 LSB, above 0.5. The kit's older ngspice MIM model carries a 2.8 % coefficient, which would give a 3 sigma DNL of 1.9 LSB in a Monte Carlo that loaded it.
      - moderate
      - The array's row is 0.15 LSB. The MIM Monte Carlo runs the weights deck through ``signoff sim --samples``, which loads the models that sign-off uses.
-     - weights bench, the array's own row weights_carry_dnl. The Monte Carlo make target waits for the model (signoff/pending, model).
+     - weights bench, the array's own row weights_carry_dnl, and ``make model-mc``, which runs the weights deck through ``signoff sim --samples 200`` and the model on every sample (doc/model_mc.md)
    * - 17
      - "No bottom-plate wire crosses top or x" cannot be drawn, because the centre units' plates must leave the array and common centroid puts bm4 units on both sides of them.
      - moderate
