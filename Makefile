@@ -6,7 +6,7 @@ RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.v
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim flow gates synth layout layout-png test check convert crossings model-mc clean
+.PHONY: all cosim flow gates synth layout layout-png test check convert crossings model-mc datasheet-plots clean
 .DELETE_ON_ERROR:
 
 all: cosim flow gates layout
@@ -116,6 +116,16 @@ model-mc: layout
 		-j $(MC_JOBS) --out build/model_mc/sim > build/model_mc/sim.log 2>&1 || true
 	python3 scripts/model_mc.py --run build/model_mc/sim --samples $(MC_SAMPLES) \
 		--work build/model_mc/model --jobs $(MC_JOBS) --out doc/model_mc.md
+
+# datasheet plots, by hand: model and convert benches at the three corners,
+# with the convert runs of make crossings where they exist
+DATASHEET_CROSSINGS := $(wildcard build/crossings/sim/spec/convert)
+datasheet-plots: cosim layout
+	rm -rf build/datasheet
+	signoff sim signoff/sar_adc.toml model convert --corner tt,ss_cold,ff_hot -j $(JOBS) \
+		--out build/datasheet/sim > build/datasheet.log 2>&1 || (tail -20 build/datasheet.log; exit 1)
+	python3 scripts/datasheet_plots.py --spec build/datasheet/sim/spec \
+		$(if $(DATASHEET_CROSSINGS),--crossings build/crossings/sim/spec) --out doc
 
 # build/ also holds sign-off runs, so only these outputs are removed
 clean:

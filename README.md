@@ -14,7 +14,7 @@ sar_adc is a 10-bit, 500 kS/s successive-approximation ADC hard macro in SKY130 
    PD --> [sar_bias] constant gm with start-up --> vbp (preamplifier tail)
 ```
 
-Each analog block is one hand-written ngspice subcircuit under `spice/`, with the reason for each size beside the device. `spice/sar_cdac.spice` is typed out by `scripts/gen_cdac.py`, and the array is drawn by the Magic script `layout/sar_cdac.tcl`. Every converter bench simulates the array as extracted from that layout, and the other blocks as schematics. The top level `spice/sar_adc.spice` wires the blocks, the logic and one sky130_fd_sc_hd buffer on every logic input and output. The logic `rtl/sar_ctrl.sv` runs inside ngspice through d_cosim and Verilator (`spice/sar_ctrl_cosim.spice`), and the powerdown bench uses its Yosys gate netlist in the kit's cell SPICE instead, so that the logic leakage counts.
+Each analog block is one hand-written ngspice subcircuit under `spice/`, with the reason for each size beside the device. `spice/sar_cdac.spice` is typed out by `scripts/gen_cdac.py`, and the array is drawn by the Magic script `layout/sar_cdac.tcl`. Every converter bench simulates the array as extracted from that layout, and the other blocks as schematics. The top level `spice/sar_adc.spice` wires the blocks, the logic and one sky130_fd_sc_hd buffer on every logic input and output. The logic `rtl/sar_ctrl.sv` runs inside ngspice through d_cosim and Verilator (`spice/sar_ctrl_cosim.spice`), and the powerdown bench uses the routed netlist of the OpenROAD flow in the kit's cell SPICE instead, so that the logic leakage counts. The real-number model in `model/` wraps the same RTL.
 
 ## Results
 
@@ -29,7 +29,7 @@ The figures below come from the CI run of `make check` (`signoff run signoff/sar
 | untrimmed offset goal | at most 7 mV | 5.82 mV | tt | extracted array |
 | wakeup (wakeup.max_error_lsb) | at most 2 LSB | 1 LSB | ff_hot | extracted array |
 | bias_startup (startup.ibias_ratio) | 0.95 to 1.05 | 1.000 | every corner | schematic |
-| powerdown_current (powerdown.current_ua) | at most 5 uA | 0.70 uA | ff_hot | extracted array, logic as gate netlist |
+| powerdown_current (powerdown.current_ua) | at most 5 uA | 0.84 uA | ff_hot | extracted array, routed logic netlist |
 | active_power (power.total_uw) | at most 150 uW | 74.9 uW | tt | extracted array |
 | comparator_noise (noise.vin_noise_uv), own row | at most 270 uV | 215 uV | ff_hot | extracted array, estimate from .noise |
 | top_plate_low (convert.top_min_v), own row | at least 0 V | 0.085 V | ss_cold | extracted array |
@@ -37,15 +37,22 @@ The figures below come from the CI run of `make check` (`signoff run signoff/sar
 | x_node_low (convert.x_min_v), own row | at least 0 V | -0.035 V, pending | ss_cold | extracted array |
 | weights_carry_dnl (weights.carry_dnl_abs_lsb), the array's own row | at most 0.15 LSB | 0.059 LSB | ff_hot | extracted array |
 | sar_cdac DRC, LVS | no error, match | clean, 100 devices and 14 ports match | | layout, 17012 um2 |
-| dnl_max, dnl_min, missing_codes | within 0.5 LSB, none missing | pending | | model, not built |
-| sndr | at least 55 dB | pending | | model, not built |
-| sndr_typical (stretch) | at least 58 dB | pending | | model, not built |
-| model_agreement | at most 1 LSB | pending | | model, not built |
-| logic_bench, logic_reset | no failure, no unknown output | pending | | not built |
-| flow_setup_slack, flow_hold_slack, flow_violations | no negative slack, no violation | pending | | not built |
-| logic_power (stretch) | reported | pending | | not built |
+| dnl_max (model.dnl_max_lsb) | at most 0.5 LSB | 0.058 LSB | ff_hot | model, extracted weights |
+| dnl_min (model.dnl_min_lsb) | at least -0.5 LSB | -0.045 LSB | ss_cold | model, extracted weights |
+| missing_codes (model.missing_codes) | none | 0 | every corner | model, extracted weights |
+| sndr (model.sndr_db) | at least 55 dB | 59.99 dB | ff_hot | model |
+| sndr_typical (model.sndr_db), stretch | at least 58 dB | 60.47 dB | tt | model |
+| model_agreement (agreement.max_diff_lsb) | at most 1 LSB | 1 LSB | tt, ss_cold | model and extracted array |
+| logic_bench (logic.failures) | none | 0 | | RTL in the model, Icarus |
+| logic_reset (logic.unknown_outputs) | none | 0 | | RTL and routed netlist, Icarus |
+| flow_setup_slack (flow.setup_slack_ns) | at least 0 ns | 28.467 ns | slow | routed logic |
+| flow_hold_slack (flow.hold_slack_ns) | at least 0 ns | 0.210 ns | fast | routed logic |
+| flow_violations (flow.route_violations) | none | 0 | | routed logic |
+| logic_power (flow.logic_power_uw), stretch | reported | 17.71 uW | tt | routed logic |
 
-Both planted faults are caught. The bias start-up fault brings ibias_ratio to 2e-7 at tt, and the layout fault, which runs the bl0 wire under a top-plate bus, raises the worst carry DNL to 0.20 LSB at ff_hot.
+The four planted faults are caught. The bias start-up fault brings ibias_ratio to 2e-7 at tt. The layout fault, which runs the bl0 wire under a top-plate bus, raises the worst carry DNL to 0.20 LSB at ff_hot. The circuit fault that drives the x reset from smp_b holds x at VSS through the conversion, and the model then misses 927 to 959 codes. The logic fault, which loads DOUT one cycle after DONE, gives 2229 failures in the logic bench.
+
+The model rows come from the real-number model (`model/`, described in `doc/model.md`), which takes the bit weights of the extracted array, the comparator offset and the comparator noise from its own runs of the weights, offset and noise decks at each corner. The Monte Carlo of the model over the kit's MIM mismatch (`make model-mc`, 200 samples at tt, outside CI, record in `doc/model_mc.md`) keeps every sample within 0.5 LSB with no missing code, the worst at 0.379 LSB. The control logic is placed and routed by the stock OpenROAD flow (`doc/flow.md`), and its testbenches are described in `doc/logic_testbench.md`. The datasheet is `doc/datasheet.md`.
 
 The convert bench converts eight DC inputs at the middle of codes 703, 4, 127, 256, 511, 512, 1019 and 767, back to back with START held high. The top plate stays between 0.085 V and 1.38 V from the first START on. Node x, the top plate of the LSB sub-array, dips to -0.035 V when its reset closes at the start of each conversion, and by up to 17 mV through the MSB trials, which the bridge couples into it (see `doc/notes/driver-lsb-node-below-vss.md`). The crossings outside CI (`make crossings`, record in `doc/crossings.md`, schematic blocks with the extracted array) meet the conversion and top-plate rows at all seven, and the preamplifier time constant misses its 4 ns budget at three of them (4.69 ns at ss, 1.62 V, 125 C at worst).
 
@@ -69,11 +76,15 @@ The array (`layout/sar_cdac.tcl`, picture drawn by `make layout-png`) holds 64 u
 
 ## Tools and commands
 
-The project needs ngspice 45 with d_cosim, Verilator, Yosys, Magic, KLayout (for the layout picture only), Python 3 with numpy, scipy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this project. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, KLayout (for the flow's GDS and the layout picture), Python 3 with numpy, scipy, matplotlib and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this project. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make all` | builds the cosimulation library, the gate netlist of sar_ctrl and the array layout (`build/layout/sar_cdac.gds`) from source |
+| `make all` | builds the cosimulation library, the routed control logic (`make flow`, about 75 s) and its gate netlist in the kit's cell SPICE, and the array layout (`build/layout/sar_cdac.gds`) from source |
+| `make flow` | runs sar_ctrl through the stock OpenROAD flow for sky130hd into `build/flow` |
+| `make synth` | plain Yosys synthesis of sar_ctrl for a quick cell count, by hand |
+| `make model-mc` | runs the weights deck over 200 MIM mismatch samples and the model on each, outside CI, and writes `doc/model_mc.md` |
+| `make datasheet-plots` | runs the model and convert benches at the three corners and draws the datasheet's plots into `doc/` |
 | `make layout-png` | draws `doc/sar_cdac_layout.png` from the layout with KLayout (`scripts/layout_png.py`), by hand |
 | `make convert` | runs one conversion bench at tt and prints the eight codes |
 | `make check` | the test command: pytest, then `signoff run` on each configuration in `signoff/` |
@@ -84,4 +95,4 @@ The project needs ngspice 45 with d_cosim, Verilator, Yosys, Magic, KLayout (for
 
 ## Documents
 
-The design review of the plan is kept in `doc/design_review.rst`, and each design failure met on the way has a short note in `doc/notes/`. `doc/crossings.md` is the record of the last crossings run and is generated by `scripts/crossings.py`.
+The datasheet, `doc/datasheet.md`, is the reference for integrating the macro. The design review of the plan is kept in `doc/design_review.rst`, and each design failure met on the way has a short note in `doc/notes/`. `doc/model.md` describes the real-number model and its benches, `doc/logic_testbench.md` the logic testbench and reset test, and `doc/flow.md` the place and route of the control logic. `doc/crossings.md` and `doc/model_mc.md` are records of runs outside CI, generated by `scripts/crossings.py` and `scripts/model_mc.py`.

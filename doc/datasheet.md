@@ -1,0 +1,172 @@
+# sar_adc datasheet
+
+sar_adc is a 10-bit, 500 kS/s successive-approximation ADC hard macro in SKY130 for the housekeeping monitor of a power-management chip. It converts a single-ended input from 0 V to VREF (1.2 V) with one 1.62 to 1.98 V supply over -40 to 125 C, and it draws under 1 uA between bursts with its power-down pin high. The input is sampled on the bottom plates of a split binary-weighted MIM array, and a PMOS-input preamplifier with poly loads and a regenerative latch make one decision a clock cycle. A 6.5 MHz clock gives one conversion in 13 cycles.
+
+## Block diagram
+
+```
+   VIN --[sar_sample]--+--[sar_cdac]--- top ---[sar_preamp]--[sar_latch]--+
+         TG on the     |  MSB 16..1 + extra   lvt PMOS pair   regenerative,
+         MSB side      |  bridge, LSB 16..1   poly loads      SR output   |
+                       +--[sar_driver]-- 11 bottom plates, VREF or VSS    |
+                                ^                                         v
+   CLK START PD --> [sar_ctrl] sequencer, reset synchroniser <------- comp
+                                |
+                                +--> DOUT[9:0], DONE
+   PD --> [sar_bias] constant gm with start-up --> preamplifier tail
+```
+
+| Block | Contents |
+|---|---|
+| sar_sample | lvt transmission gate from VIN to each MSB-side bottom plate, NMOS resets of the top plate to VCM and of node x to VSS |
+| sar_cdac | MSB sub-array of 16, 8, 4, 2, 1 and one extra unit, LSB sub-array of 16, 8, 4, 2, 1 units, bridge capacitor, ring of dummy units; units are 8 x 8 um cap_mim_m3_1 |
+| sar_driver | one inverter from VREF to VSS on each of the 11 bottom plates |
+| sar_preamp | lvt PMOS differential pair with res_high_po loads, tail mirrored from sar_bias |
+| sar_latch | clocked regenerative latch with an SR latch on its outputs |
+| sar_bias | constant-gm bias with start-up circuit, off with PD |
+| sar_ctrl | synchronous SAR sequencer, result register and reset synchroniser in sky130_fd_sc_hd |
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, ground |
+| VIN | analog in | 0 V to VREF, single-ended |
+| VREF | analog in | 1.2 V, supplies the bottom-plate drivers |
+| VCM | analog in | 0.6 V, top-plate reset level and comparator reference |
+| CLK | in | 6.5 MHz, 13 cycles a conversion |
+| START | in | sampled on the rising CLK edge, held high for back-to-back conversions |
+| PD | in | power-down, active high |
+| DOUT[9:0] | out | result, straight binary |
+| DONE | out | one CLK cycle high at the end of each conversion |
+
+## Operation
+
+A conversion begins at the rising CLK edge at which START is seen high, and takes 13 cycles. The top plate is held at VCM and the MSB-side bottom plates track VIN for the first five half cycles. The top-plate reset opens at the falling edge of the third cycle, which sets the sampling instant, and the MSB trial is applied half a cycle later. From then on the latch decides at every falling CLK edge and the logic sets the next bit at every rising edge, five bits on the MSB sub-array and five on the LSB sub-array. The result is loaded into DOUT at the 13th rising edge, and DONE is high for that cycle. If START is still high at that edge, the next conversion begins at once, so START held high gives 500 kS/s at 6.5 MHz.
+
+The ideal transfer function is code = floor(1024 VIN / VREF), so the first transition lies at 1 LSB (1.17 mV) and the last at 1023 LSB.
+
+### Timing
+
+Half cycle 0 is the rising CLK edge at which START is seen high. CLK period T is 153.8 ns at 6.5 MHz.
+
+| Half cycle | Time | Event |
+|---|---|---|
+| 0 | 0 | MSB-side drivers off, sampling gates and both resets close, LSB bits cleared |
+| 5 | 2.5 T | top and x resets open (sampling instant) |
+| 6 | 3 T | sampling gates open, MSB trial applied |
+| 7, 9, ... 25 | 3.5 T to 12.5 T | latch decisions, one each |
+| 26 | 13 T | DOUT loaded, DONE high for one cycle, next sample begins if START is high |
+
+| Parameter | Value |
+|---|---|
+| CLK frequency | 6.5 MHz, 13 cycles a conversion |
+| START, PD, comp timing inside the logic | within 0.3 of a period of their clock edge, the flow's constraints (`flow/constraint.sdc`) |
+| DOUT valid | from the rising edge that raises DONE until the next DONE, or until PD rises |
+| Acquisition time | 2.5 CLK cycles (385 ns) |
+
+### Power-down and wake-up
+
+PD high turns off the bias, preamplifier and latch, holds the logic in reset with DONE and DOUT low, opens the sampling gates, holds every bottom plate at VSS and resets the top plate to VCM. The logic resets at once when PD rises, and DOUT is cleared. After PD falls, the bias starts through its start-up circuit and the reset synchroniser releases the logic on the second rising CLK edge. A conversion may start 1 us after PD falls. CLK may stop while PD is high. PD must be high while VDD ramps up.
+
+## Electrical characteristics
+
+VDD 1.62 to 1.98 V, -40 to 125 C, VREF 1.2 V and VCM 0.6 V from the source impedances under Integration, CLK 6.5 MHz, START held high (500 kS/s). Minimum and maximum are taken over the three sign-off corners, and typical is tt (1.8 V, 27 C). The other two corners are ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C).
+
+The source column says where each figure comes from. "Extracted array" means a transistor simulation in ngspice with the capacitor array extracted from its layout and every other block as its schematic, with estimated wire loads. "Model" means the real-number model (`doc/model.md`) with the bit weights of the extracted array and the offset and noise of the comparator, all simulated at the same corner. The runs are named below the table.
+
+| Parameter | Min | Typ | Max | Unit | Source | Run |
+|---|---|---|---|---|---|---|
+| Resolution | | 10 | | bit | | |
+| Conversion rate | | 500 | | kS/s | | |
+| Input range | 0 | | VREF | V | | |
+| DNL | -0.045 | -0.006 to +0.008 | +0.058 | LSB | model | A |
+| INL (end-point line) | | 0.009 | 0.050 | LSB | model | A |
+| Missing codes | | 0 | 0 | | model | A |
+| Largest DNL magnitude over 200 MIM mismatch samples at tt | | | 0.379 | LSB | model | D |
+| SNDR, -0.5 dBFS at 49.9 kHz | 59.99 | 60.47 | 60.82 | dB | model | A |
+| ENOB | 9.67 | 9.75 | 9.81 | bit | model, from SNDR | A |
+| Code error at eight DC inputs | 0 | 0 to 1 | 1 | LSB | extracted array | A |
+| Model against transistors at eight DC inputs | 0 | 1 | 1 | LSB | both | A |
+| Offset at VIN, without mismatch | -0.75 | -0.48 | -0.47 | mV | extracted array | A |
+| Offset at VIN, 3 sigma of 30 mismatch samples | | 5.34 | | mV | extracted array | B |
+| Untrimmed offset, 3 sigma plus systematic | | 5.82 | | mV | extracted array | B |
+| Comparator noise at VIN, .noise estimate | 141 | 173 | 215 | uV rms | extracted array | A |
+| kT/C noise at VIN | 27.4 | 33.4 | 41.7 | uV rms | extracted array | A |
+| Sampling capacitance | 3.93 | 4.49 | 5.09 | pF | extracted array | A |
+| Active power from VDD and VREF | | 74.9 | | uW | extracted array | B |
+| of which from VREF | | 5.4 | | uW | extracted array | B |
+| Control logic power, routed | | 17.7 | | uW | routed logic, tt Liberty | C |
+| Power-down current, VDD, VREF and VCM | 0.006 | 0.006 | 0.837 | uA | extracted array, routed logic | A |
+| Conversion started 1 us after PD falls, code error | 0 | | 1 | LSB | extracted array | B |
+| Bias current after a 1 ms supply ramp, over its operating point | 1.000 | 1.000 | 1.000 | | schematic | B |
+| Top plate from the first START on | 0.085 | | 1.381 | V | extracted array | A |
+
+Runs:
+
+- A: `signoff sim signoff/sar_adc.toml model agreement convert powerdown --corner tt,ss_cold,ff_hot`, the same benches that `make check` runs.
+- B: the CI run of `make check`, `signoff run signoff/sar_adc.toml`, recorded in the README.
+- C: the flow bench on the routed and extracted logic (`make flow`, `doc/flow.md`), with continuous conversions.
+- D: `make model-mc`, record in `doc/model_mc.md`.
+
+The transition levels behind DNL and INL are found by bisection in the model with its noise off, so they carry the mismatch-free weights of the extracted array at each corner. The mismatch of the MIM units is in run D only. Comparator noise is an estimate from .noise of the preamplifier at its balanced operating point, because ngspice has no periodic noise analysis, and is referred to VIN through alpha, the sampling capacitance over the whole top-plate capacitance (0.80 to 0.84). The offset of about -0.4 LSB puts every mid-code input within about 0.1 LSB of a transition, which is why the code error and the model agreement read 1 LSB at some corners.
+
+### Across the wider corners
+
+The conversion and the top-plate range were also run, outside CI, at seven crossings of process, supply and temperature (`make crossings`, record in `doc/crossings.md`): ss at 1.62 V and 125 C, ff at 1.62 V and 125 C, sf and fs at 1.62 V and both ends of temperature, and ff at 1.98 V and 125 C with high poly resistance. The code error stays within 1 LSB at every one, and the top plate between 0.092 and 1.386 V.
+
+### Control logic
+
+sar_ctrl is placed and routed by the kit's stock OpenROAD flow for sky130_fd_sc_hd (`make flow`, `doc/flow.md`) and timed with its extracted parasitics and a 5 % derate.
+
+| Parameter | Slow (ss, 1.60 V, 100 C) | Fast (ff, 1.95 V, -40 C) | Unit |
+|---|---|---|---|
+| Setup slack at 6.5 MHz | 28.467 | 29.991 | ns |
+| Hold slack | 0.537 | 0.210 | ns |
+| Routing violations | 0 | | |
+| Block | 63.5 x 63.5 um, 32 flip-flops, 197 cells | | |
+
+The kit's Liberty for sky130_fd_sc_hd has no 125 C corner, so the slow timing corner is at 100 C.
+
+## Plots
+
+DNL and INL at the corner with the largest DNL (ff_hot, model, run A):
+
+![DNL and INL](dnl_inl.png)
+
+Output spectrum at the corner with the lowest SNDR (ff_hot, model, 4096 samples, run A):
+
+![spectrum](spectrum.png)
+
+Code error of the eight DC inputs of the convert bench at the three sign-off corners (run A) and the seven crossings (`make crossings`), transistors with the extracted array:
+
+![conversion error](conversion_error.png)
+
+The plots are drawn by `scripts/datasheet_plots.py` through `make datasheet-plots`, which runs the model and convert benches at the three corners itself.
+
+## Integration
+
+### Supplies and references
+
+| Pin | Source used in every testbench | Note |
+|---|---|---|
+| VDD | ideal source | 38.6 uA mean at tt while converting |
+| VREF | 1.2 V through 200 Ohm | 4.5 uA mean at tt while converting, drawn in steps at each trial |
+| VCM | 0.6 V through 1 kOhm | charges the top plate while sampling, and carries only leakage otherwise |
+| VIN | source through 1 kOhm | charges about 4.5 pF within the 385 ns acquisition |
+
+The macro holds no decoupling of its own on VREF or VCM, and every figure above was made with no capacitor outside the macro. A VREF source of 200 Ohm or less needs none. A larger VREF impedance, a VCM source above 1 kOhm or a VIN source above 1 kOhm was not simulated. The VIN source must settle the sampling capacitance to 0.5 LSB in 2.5 clock cycles. The reference and the input must share the ground of VSS, because the code is the ratio of VIN to VREF.
+
+### Power-up
+
+PD must be high while VDD ramps, so that the logic starts in reset. The bias starts through its start-up circuit from any supply ramp up to 1 ms (startup bench). After PD falls, the first START may be given on the third rising CLK edge, and the first conversion that counts should begin 1 us after PD falls.
+
+### Digital interface
+
+Every logic pin has a sky130_fd_sc_hd__buf_2 inside the macro. The testbenches drive CLK, START and PD through 50 Ohm with 1 ns edges and load each output with 10 fF. DOUT changes only at the rising CLK edge that raises DONE, so it can be captured on the falling edge of that cycle or on any later edge before the next DONE.
+
+### Layout
+
+The capacitor array is drawn (`layout/sar_cdac.tcl`, 17012 um2, DRC clean and LVS matched) and the control logic is placed and routed (63.5 x 63.5 um). The sampling switches, drivers, comparator and bias are schematics with estimated wire loads, and have no layout yet, so the macro has no outline or pin placement for integration.
+
+![sar_cdac layout](sar_cdac_layout.png)
