@@ -100,8 +100,11 @@ if tfirst > 0
   meas tran x_low min v(xadc.x) from=$&tfirst to=17.1u
   let x_when = -1
   meas tran x_when min_at v(xadc.x) from=$&tfirst to=17.1u
-  if (x_low < 1e2) and (x_when > 0)
+  let x_high = -1e3
+  meas tran x_high max v(xadc.x) from=$&tfirst to=17.1u
+  if (x_low < 1e2) and (x_when > 0) and (x_high > -1e2)
     echo "x_min_v = $&x_low"
+    echo "x_max_v = $&x_high"
 
     * where it falls: conversion count from 1, half cycle from 0 as in the timing table
     let x_half = floor((x_when - tfirst)/(tclk/2) + 0.5)
