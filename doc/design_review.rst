@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the specification and the plan. Each finding below was shown with a failing case, and the plan was changed to close it. Rows 11 and 12 were found in the review of the first circuit, and rows 13 to 17 by one more reviewer, who saw the specification and the revised plan and worked by reading and hand calculation. The last column names the bench or run that covers the case now, or says why none does yet.
+The plan was reviewed before design work by reviewers who saw only the specification and the plan. Each finding below was shown with a failing case, and the plan was changed to close it. Rows 11 and 12 were found in the review of the first circuit, and rows 13 to 17 by one more reviewer, who saw the specification and the revised plan and worked by reading and hand calculation. Row 18 is a change made to the plan after the circuit was built, and row 19 came from its review by one more reviewer, who saw only the specification, the plan and the change and worked by hand. The last column names the bench or run that covers the case now, or says why none does yet.
 
 .. list-table::
    :header-rows: 1
@@ -98,5 +98,17 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - moderate
      - Bottom plates leave on metal 2 beneath the plates, which shield them, and each plate may have at most 0.1 fF to top or x beyond its own units (0.025 LSB).
      - weights bench on the extracted array, and the layout fault that runs a bottom-plate wire beside the top wire
+   * - 18
+     - Node x, reset to VSS, fell below VSS at every corner: -0.035 V at ss_cold and -0.037 V at fs, 1.62 V, -40 C at half cycle 0, where its reset closes as the LSB code clears, and by up to 17 mV through the MSB trials, where the bridge couples each top-plate step into x. Below VSS the drain junction of the x reset switch is forward-biased.
+     - moderate
+     - x is reset to VCM (NMOS W = 2 um). The reset level of x never reaches the result, so the weights and codes are unchanged, and x now runs from near VCM up to about 1.8 V, which only the reverse-biased drain of its switch sees.
+     - convert bench, x_node_low and x_node_high at every corner (doc/notes/sample-x-reset-to-vcm.md)
+   * - 19
+     - With both reset switches on the VCM pin, they open at the same rst level, and channel and overlap charge of the x switch (about 1 fC) can pass through the still-closed top switch onto the top plate, about 0.12 mV at VIN by hand, which takes the hand budget of the untrimmed offset from 6.9 to 7.1 mV.
+     - low
+     - None. The offset bench holds the real sar_sample and measures the systematic offset unchanged at -0.48 mV at tt (its ramp resolves 0.1 mV at the comparator). Opening the x reset a few ns after the top reset would remove the term.
+     - offset bench, offset_systematic and offset_mismatch, and the untrimmed offset goal
 
 Checks that held: the transfer function and the ideal code, the 13-cycle sequence, the sampling and DAC time constants with the source impedances, kT/C, and the CPU time of the longest run.
+
+The review of row 18 also worked through the highest x (1.73 to 1.76 V by hand, under the 1.95 V drain rating), x at half cycle 0 with the VCM pin pulled down by the tracking current (0.33 V or more), PD rising mid-conversion at code 1023 (x at 0.16 V or more), leakage through the LSB trials, the settling of the x reset at ss_cold (about 8 ns against 385 ns) and the drain capacitance that the larger switch adds to x (0.015 LSB at the major carry), and each held. It left open whether x, floating near 1.76 V, could drift below VSS while the converter idles with START low. It cannot, because rst is high whenever no conversion runs, so x is held at VCM in idle.

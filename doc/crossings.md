@@ -22,17 +22,18 @@ A row of the configuration (the specification's or the project's own) shows its 
 |---|---|---|---|---|---|---|---|---|---|---|
 | convert.max_error_lsb | at most 2 LSB | row conversion | 0 | 0 | 1 | 0 | 0 | 0 | 1 | met: 1 LSB (at most 2) at sf_cold_lv; 7 values from 0 to 1 |
 | startup.ibias_ratio | 0.95 to 1.05 | row bias_startup | 1 | 1 | 1 | 1 | 1 | 1 | 1 | met: 0.999999 (at least 0.95, at most 1.05) at ff_hot_lv; 7 values from 1 to 1 |
-| convert.top_min_v | at least 0 V | row top_plate_low | 0.1132 | 0.15 | 0.09236 | 0.1147 | 0.1012 | 0.1417 | 0.1302 | met: 0.0923563 V (at least 0) at sf_cold_lv; 7 values from 0.092356 to 0.15002 |
-| convert.x_min_v | at least 0 V | row x_node_low | -0.02714 | -0.0307 | -0.03402 | -0.02895 | -0.03652 | -0.02911 | -0.02302 | missed: -0.0365159 V (at least 0) at fs_cold_lv; 7 values from -0.036516 to -0.023016, 7 outside |
-| convert.top_max_v | at most 1.62 V | row top_plate_high | 1.386 | 1.334 | 1.348 | 1.355 | 1.372 | 1.368 | 1.362 | met: 1.3861 V (at most 1.62) at ss_hot_lv; 7 values from 1.334 to 1.3861 |
+| convert.top_min_v | at least 0 V | row top_plate_low | 0.1132 | 0.15 | 0.09236 | 0.1147 | 0.1012 | 0.1417 | 0.1302 | met: 0.0923569 V (at least 0) at sf_cold_lv; 7 values from 0.092357 to 0.15001 |
+| convert.x_min_v | at least 0 V | row x_node_low | 0.485 | 0.4707 | 0.46 | 0.472 | 0.4698 | 0.4835 | 0.4571 | met: 0.457103 V (at least 0) at ff_res_high; 7 values from 0.4571 to 0.48496 |
+| convert.top_max_v | at most 1.62 V | row top_plate_high | 1.386 | 1.334 | 1.348 | 1.355 | 1.372 | 1.368 | 1.362 | met: 1.3861 V (at most 1.62) at ss_hot_lv; 7 values from 1.3339 to 1.3861 |
+| convert.x_max_v | at most 1.95 V | row x_node_high | 1.798 | 1.8 | 1.783 | 1.794 | 1.796 | 1.806 | 1.73 | met: 1.80605 V (at most 1.95) at fs_hot_lv; 7 values from 1.7303 to 1.806 |
 | preamp.gain | at least 10 | sar_adc architecture, Blocks | met 11.18 | met 10.58 | met 10.71 | met 11.14 | met 10.62 | met 10.48 | met 11.05 | 10.48 at fs_hot_lv |
-| preamp.tau_ns | at most 4 ns | sar_adc architecture, Blocks | missed 4.692 | met 3.556 | met 3.54 | missed 4.271 | met 3.258 | met 3.996 | missed 4.383 | 4.692 at ss_hot_lv |
+| preamp.tau_ns | at most 4 ns | sar_adc architecture, Blocks | missed 4.699 | met 3.564 | met 3.54 | missed 4.279 | met 3.258 | missed 4.004 | missed 4.393 | 4.699 at ss_hot_lv |
 | latch.decision_ns | at most 30 ns | sar_adc architecture, Blocks | met 3.282 | met 2.4 | met 5.188 | met 2.907 | met 4.732 | met 2.746 | met 1.535 | 5.188 at sf_cold_lv |
 | bias.settle_ns | at most 500 ns | sar_adc architecture, Blocks | met 443.6 | met 383.7 | met 383.9 | met 405.2 | met 353 | met 442.4 | met 423.5 | 443.6 at ss_hot_lv |
 | recovery.wrong_decisions | at most 0 | sar_adc architecture, Conversion timing | met 0 | met 0 | met 0 | met 0 | met 0 | met 0 | met 0 | 0 at ss_hot_lv |
 | bias.tail_margin_mv | at least 100 mV | sar_adc architecture, Budgets | met 323.7 | met 426.9 | met 103.1 | met 267.8 | met 325.9 | met 493.3 | met 773.3 | 103.1 at sf_cold_lv |
 | bias.core_margin_mv | at least 100 mV | sar_adc architecture, Budgets | met 408.1 | met 376.6 | met 253.7 | met 362.3 | met 327.5 | met 420.6 | met 365.4 | 253.7 at sf_cold_lv |
-| convert.top_min_v | at least 0 V | sar_adc architecture, Sampling and the split array | met 0.1132 | met 0.15 | met 0.09236 | met 0.1147 | met 0.1012 | met 0.1417 | met 0.1302 | 0.09236 at sf_cold_lv |
+| convert.top_min_v | at least 0 V | sar_adc architecture, Sampling and the split array | met 0.1132 | met 0.15 | met 0.09236 | met 0.1147 | met 0.1012 | met 0.1416 | met 0.1302 | 0.09236 at sf_cold_lv |
 | convert.top_max_v | at most VDD | sar_adc architecture, Sampling and the split array | met 1.386 | met 1.334 | met 1.348 | met 1.355 | met 1.372 | met 1.368 | met 1.362 | 1.386 at ss_hot_lv |
 | recovery.recovery_error_uv | magnitude at most 240 uV | sar_adc architecture, Conversion timing (0.25 LSB times the least alpha) | met 30.49 | met 4.909 | met 8.301 | met 7.693 | met 5.872 | met 46.24 | met 3.536 | 46.24 at fs_hot_lv |
 
@@ -42,11 +43,10 @@ Rows that bear on these benches but are not judged at a crossing:
 
 ## Failures
 
-- signoff sim exited with status 1
-- preamp.tau_ns missed at ss_hot_lv: 4.692 ns against at most 4 ns
-- preamp.tau_ns missed at sf_hot_lv: 4.271 ns against at most 4 ns
-- preamp.tau_ns missed at ff_res_high: 4.383 ns against at most 4 ns
-- row x_node_low missed in signoff sim: -0.0365159 V (at least 0) at fs_cold_lv; 7 values from -0.036516 to -0.023016, 7 outside
+- preamp.tau_ns missed at ss_hot_lv: 4.699 ns against at most 4 ns
+- preamp.tau_ns missed at sf_hot_lv: 4.279 ns against at most 4 ns
+- preamp.tau_ns missed at fs_hot_lv: 4.004 ns against at most 4 ns
+- preamp.tau_ns missed at ff_res_high: 4.393 ns against at most 4 ns
 
 ## Figures
 
@@ -56,13 +56,13 @@ Only the figures named below are kept. Event times and levels that a bench print
 
 | Corner | gain | tau_ns |
 |---|---|---|
-| ss_hot_lv | 11.18 | 4.692 |
-| ff_hot_lv | 10.58 | 3.556 |
+| ss_hot_lv | 11.18 | 4.699 |
+| ff_hot_lv | 10.58 | 3.564 |
 | sf_cold_lv | 10.71 | 3.54 |
-| sf_hot_lv | 11.14 | 4.271 |
+| sf_hot_lv | 11.14 | 4.279 |
 | fs_cold_lv | 10.62 | 3.258 |
-| fs_hot_lv | 10.48 | 3.996 |
-| ff_res_high | 11.05 | 4.383 |
+| fs_hot_lv | 10.48 | 4.004 |
+| ff_res_high | 11.05 | 4.393 |
 
 ### recovery (benches/recovery.sp)
 
@@ -133,5 +133,5 @@ Only the figures named below are kept. Event times and levels that a bench print
 | sf_cold_lv | 1 | 0.09236 | 1.348 |
 | sf_hot_lv | 0 | 0.1147 | 1.355 |
 | fs_cold_lv | 0 | 0.1012 | 1.372 |
-| fs_hot_lv | 0 | 0.1417 | 1.368 |
+| fs_hot_lv | 0 | 0.1416 | 1.368 |
 | ff_res_high | 1 | 0.1302 | 1.362 |

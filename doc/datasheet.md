@@ -18,7 +18,7 @@ sar_adc is a 10-bit, 500 kS/s successive-approximation ADC hard macro in SKY130 
 
 | Block | Contents |
 |---|---|
-| sar_sample | lvt transmission gate from VIN to each MSB-side bottom plate, NMOS resets of the top plate to VCM and of node x to VSS |
+| sar_sample | lvt transmission gate from VIN to each MSB-side bottom plate, NMOS resets of the top plate and of node x to VCM |
 | sar_cdac | MSB sub-array of 16, 8, 4, 2, 1 and one extra unit, LSB sub-array of 16, 8, 4, 2, 1 units, bridge capacitor, ring of dummy units; units are 8 x 8 um cap_mim_m3_1 |
 | sar_driver | one inverter from VREF to VSS on each of the 11 bottom plates |
 | sar_preamp | lvt PMOS differential pair with res_high_po loads, tail mirrored from sar_bias |

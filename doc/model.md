@@ -27,7 +27,7 @@ Every parameter is taken at the corner of the run from simulations on the extrac
 
 The offset deck finds the VCM step at which the first decision flips and refers it to VIN through its own alpha, so the product of the two is the offset at the comparator input, charge injection of the top reset included. Its ramp moves in 0.2 mV steps, so the offset is known to 0.1 mV at the comparator (0.1 LSB at VIN).
 
-The sampled noise is set by the top reset, which opens first. It leaves a charge noise of kT C_top on the top plate, and C_top is the sampling capacitance over alpha, so at VIN the noise equals that of kT/C on alpha times the sampling capacitance (33.4 uV at tt in the model bench). The reset of x adds far less, because the bridge divides it by about 32, and it is left out.
+The sampled noise is set by the top reset. It leaves a charge noise of kT C_top on the top plate, and C_top is the sampling capacitance over alpha, so at VIN the noise equals that of kT/C on alpha times the sampling capacitance (33.4 uV at tt in the model bench). The reset of x adds far less, because the bridge divides it by about 32, and it is left out.
 
 ## Model bench
 

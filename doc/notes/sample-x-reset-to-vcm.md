@@ -18,3 +18,9 @@ Convert testbench, extracted array, before and after:
 The least x now falls at half cycle 0 of the second conversion, which follows a code with LSB bits 11111, when x returns from near 1.8 V. x reaches 1.79 V at ss_cold, above VDD at 1.62 V. Only the drain of the x reset switch sees it, reverse-biased to the substrate, with its gate at VSS, so a row holds x_max_v under 1.95 V, the drain rating of the 1.8 V nfet. The weights testbench of the array gives the same worst carry DNL as before at each corner (0.0589 LSB at ff_hot).
 
 The change was reviewed by hand against the specification and the plan before it was kept. The review found one small cost. Both reset switches now have their source on the VCM pin, so they open at the same rst level, and charge that the x switch puts on the undecoupled VCM node can reach the top plate through the top switch before it opens, by hand about 0.12 mV at VIN. The offset testbench, which contains the real sar_sample, measures it (doc/design_review.rst).
+
+The crossings (`make crossings`, doc/crossings.md) give x between 0.457 V (ff, 1.98 V, 125 C, high poly) and 1.806 V (fs, 1.62 V, 125 C), with the conversion within 1 LSB at all seven. The preamplifier testbench's time constant rose by about 8 ps with the larger drain on x, which takes fs, 1.62 V, 125 C from 3.996 ns to 4.004 ns, just over its 4 ns budget.
+
+## Planted fault
+
+The circuit fault of the model rows drove the gate of the x reset from smp_b, so that x was held through the conversion. With x reset to VSS the offset testbench still ran under it, because x floated near VSS while sampling and the switch closed onto the same level. With x on VCM the switch now closes, half a cycle after the sampling instant, onto a level 0.6 V away, the top plate jumps by about 18 mV through the bridge, and the first decision never flips within the offset ramp. The model bench then stops, which is no catch. The fault was replaced by a bridge one digit too long (9.10 um instead of 8.10 um in scripts/gen_cdac.py), which leaves every deck running and gives 93 missing codes and an SNDR of 50.0 dB at tt in the model bench.
