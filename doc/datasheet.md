@@ -101,6 +101,7 @@ The source column says where each figure comes from. "Extracted array" means a t
 | Conversion started 1 us after PD falls, code error | 0 | | 1 | LSB | extracted array | B |
 | Bias current after a 1 ms supply ramp, over its operating point | 1.000 | 1.000 | 1.000 | | schematic | B |
 | Top plate from the first START on | 0.085 | | 1.381 | V | extracted array | A |
+| Node x from the first START on | 0.459 | | 1.796 | V | extracted array | A |
 
 Runs:
 
@@ -113,7 +114,7 @@ The transition levels behind DNL and INL are found by bisection in the model wit
 
 ### Across the wider corners
 
-The conversion and the top-plate range were also run, outside CI, at seven crossings of process, supply and temperature (`make crossings`, record in `doc/crossings.md`): ss at 1.62 V and 125 C, ff at 1.62 V and 125 C, sf and fs at 1.62 V and both ends of temperature, and ff at 1.98 V and 125 C with high poly resistance. The code error stays within 1 LSB at every one, and the top plate between 0.092 and 1.386 V.
+The conversion and the top-plate range were also run, outside CI, at seven crossings of process, supply and temperature (`make crossings`, record in `doc/crossings.md`): ss at 1.62 V and 125 C, ff at 1.62 V and 125 C, sf and fs at 1.62 V and both ends of temperature, and ff at 1.98 V and 125 C with high poly resistance. The code error stays within 1 LSB at every one, the top plate between 0.092 and 1.386 V, and node x between 0.457 and 1.806 V.
 
 ### Control logic
 

@@ -38,3 +38,5 @@ The row x_node_low is still missed, for two reasons outside the drivers.
 At half cycle 0 the x reset closes in the same instant as the LSB code is cleared and the sampling gates close. The LSB plates fall and the MSB plates jump to VIN, which pulls the top plate and, through the bridge, x down faster than the reset switch can hold x. x undershoots and then recovers through the switch. This sets x_min_v at every corner run (conversion 8 after code 1019, or conversion 2 at ff_hot, half cycle 0 in both). The likely cure is to close the x reset only after the plates have moved.
 
 x is reset to VSS while the top plate is reset to VCM, and the bridge couples every later step of the top plate into x with about 3 % of its size. For an input near full scale the first trial moves the top plate down by 0.52 V at ss_cold (top_min_v), so x sits 17 mV below VSS through the MSB trials (x_msb_min_v). No driver can remove this. It needs x to be reset above VSS or held in reset through the MSB trials, and both change the sampling scheme of the architecture.
+
+Both dips were later removed by resetting x to VCM instead of VSS (doc/notes/sample-x-reset-to-vcm.md).

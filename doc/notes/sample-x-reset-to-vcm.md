@@ -23,4 +23,4 @@ The crossings (`make crossings`, doc/crossings.md) give x between 0.457 V (ff, 1
 
 ## Planted fault
 
-The circuit fault of the model rows drove the gate of the x reset from smp_b, so that x was held through the conversion. With x reset to VSS the offset testbench still ran under it, because x floated near VSS while sampling and the switch closed onto the same level. With x on VCM the switch now closes, half a cycle after the sampling instant, onto a level 0.6 V away, the top plate jumps by about 18 mV through the bridge, and the first decision never flips within the offset ramp. The model bench then stops, which is no catch. The fault was replaced by a bridge one digit too long (9.10 um instead of 8.10 um in scripts/gen_cdac.py), which leaves every deck running and gives 93 missing codes and an SNDR of 50.0 dB at tt in the model bench.
+The circuit fault of the model rows drove the gate of the x reset from smp_b, so that x was held through the conversion. With x reset to VSS the offset testbench still ran under it, because x floated near VSS while sampling and the switch closed onto the same level. With x on VCM the switch now closes, half a cycle after the sampling instant, onto a level 0.6 V away, the top plate jumps through the bridge (about 18 mV by hand), and the first decision never flips within the offset ramp. The model bench then stops, which is no catch. The fault was replaced by a bridge one digit too long (9.10 um instead of 8.10 um in scripts/gen_cdac.py), which leaves every deck running and gives 93 missing codes and an SNDR of 50.0 dB at tt in the model bench.
