@@ -34,15 +34,15 @@ The figures below come from the CI run of `make check` (`signoff run signoff/sar
 | comparator_noise (noise.vin_noise_uv), own row | at most 270 uV | 215 uV | ff_hot | extracted array, estimate from .noise |
 | top_plate_low (convert.top_min_v), own row | at least 0 V | 0.085 V | ss_cold | extracted array |
 | top_plate_high (convert.top_max_v), own row | at most 1.62 V | 1.38 V | ss_cold | extracted array |
-| x_node_low (convert.x_min_v), own row | at least 0 V | 0.459 V | tt | extracted array |
+| x_node_low (convert.x_min_v), own row | at least 0 V | 0.457 V | ff_hot | extracted array |
 | x_node_high (convert.x_max_v), own row | at most 1.95 V | 1.80 V | tt | extracted array |
 | weights_carry_dnl (weights.carry_dnl_abs_lsb), the array's own row | at most 0.15 LSB | 0.059 LSB | ff_hot | extracted array |
 | sar_cdac DRC, LVS | no error, match | clean, 100 devices and 14 ports match | | layout, 17012 um2 |
-| dnl_max (model.dnl_max_lsb) | at most 0.5 LSB | 0.058 LSB | ff_hot | model, extracted weights |
-| dnl_min (model.dnl_min_lsb) | at least -0.5 LSB | -0.045 LSB | ss_cold | model, extracted weights |
+| dnl_max (model.dnl_max_lsb) | at most 0.5 LSB | 0.057 LSB | ff_hot | model, extracted weights |
+| dnl_min (model.dnl_min_lsb) | at least -0.5 LSB | -0.032 LSB | ss_cold | model, extracted weights |
 | missing_codes (model.missing_codes) | none | 0 | every corner | model, extracted weights |
 | sndr (model.sndr_db) | at least 55 dB | 59.99 dB | ff_hot | model |
-| sndr_typical (model.sndr_db), stretch | at least 58 dB | 60.47 dB | tt | model |
+| sndr_typical (model.sndr_db), stretch | at least 58 dB | 60.48 dB | tt | model |
 | model_agreement (agreement.max_diff_lsb) | at most 1 LSB | 1 LSB | tt, ss_cold | model and extracted array |
 | logic_bench (logic.failures) | none | 0 | | RTL in the model, Icarus |
 | logic_reset (logic.unknown_outputs) | none | 0 | | RTL and routed netlist, Icarus |
@@ -53,7 +53,7 @@ The figures below come from the CI run of `make check` (`signoff run signoff/sar
 
 The four planted faults are caught. The bias start-up fault brings ibias_ratio to 2e-7 at tt. The layout fault, which runs the bl0 wire under a top-plate bus, raises the worst carry DNL to 0.20 LSB at ff_hot. The circuit fault, a bridge one digit too long (9.10 um for 8.10 um), makes the LSB sub-array weigh about 34 LSB, and the model then misses 93 codes at tt. The logic fault, which loads DOUT one cycle after DONE, gives 2229 failures in the logic bench.
 
-The model rows come from the real-number model (`model/`, described in `doc/model.md`), which takes the bit weights of the extracted array, the comparator offset and the comparator noise from its own runs of the weights, offset and noise decks at each corner. The Monte Carlo of the model over the kit's MIM mismatch (`make model-mc`, 200 samples at tt, outside CI, record in `doc/model_mc.md`) keeps every sample within 0.5 LSB with no missing code, the worst at 0.379 LSB. The control logic is placed and routed by the stock OpenROAD flow (`doc/flow.md`), and its testbenches are described in `doc/logic_testbench.md`. The datasheet is `doc/datasheet.md`.
+The model rows come from the real-number model (`model/`, described in `doc/model.md`), which takes the bit weights of the extracted array, the comparator offset and the comparator noise from its own runs of the weights, offset and noise decks at each corner. The Monte Carlo of the model over the kit's MIM mismatch (`make model-mc`, 200 samples at tt, outside CI, record in `doc/model_mc.md`) keeps every sample within 0.5 LSB with no missing code, the worst at 0.384 LSB. The control logic is placed and routed by the stock OpenROAD flow (`doc/flow.md`), and its testbenches are described in `doc/logic_testbench.md`. The datasheet is `doc/datasheet.md`.
 
 The convert bench converts eight DC inputs at the middle of codes 703, 4, 127, 256, 511, 512, 1019 and 767, back to back with START held high. The top plate stays between 0.085 V and 1.38 V from the first START on. Node x, the top plate of the LSB sub-array, is reset to VCM, so it runs from about 0.46 V up to 1.80 V, above VDD at 1.62 V, which only the reverse-biased drain of its reset switch sees (`doc/notes/sample-x-reset-to-vcm.md`). The crossings outside CI (`make crossings`, record in `doc/crossings.md`, schematic blocks with the extracted array) meet the conversion, top-plate and x rows at all seven, and the preamplifier time constant misses its 4 ns budget at four of them (4.70 ns at ss, 1.62 V, 125 C at worst).
 

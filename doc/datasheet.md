@@ -80,37 +80,36 @@ The source column says where each figure comes from. "Extracted array" means a t
 | Resolution | | 10 | | bit | | |
 | Conversion rate | | 500 | | kS/s | | |
 | Input range | 0 | | VREF | V | | |
-| DNL | -0.045 | -0.006 to +0.008 | +0.058 | LSB | model | A |
-| INL (end-point line) | | 0.009 | 0.050 | LSB | model | A |
+| DNL | -0.032 | -0.006 to +0.013 | +0.057 | LSB | model | A |
+| INL (end-point line) | | 0.012 | 0.054 | LSB | model | A |
 | Missing codes | | 0 | 0 | | model | A |
-| Largest DNL magnitude over 200 MIM mismatch samples at tt | | | 0.379 | LSB | model | D |
-| SNDR, -0.5 dBFS at 49.9 kHz | 59.99 | 60.47 | 60.82 | dB | model | A |
+| Largest DNL magnitude over 200 MIM mismatch samples at tt | | | 0.384 | LSB | model | C |
+| SNDR, -0.5 dBFS at 49.9 kHz | 59.99 | 60.48 | 60.81 | dB | model | A |
 | ENOB | 9.67 | 9.75 | 9.81 | bit | model, from SNDR | A |
 | Code error at eight DC inputs | 0 | 0 to 1 | 1 | LSB | extracted array | A |
 | Model against transistors at eight DC inputs | 0 | 1 | 1 | LSB | both | A |
 | Offset at VIN, without mismatch | -0.75 | -0.48 | -0.47 | mV | extracted array | A |
-| Offset at VIN, 3 sigma of 30 mismatch samples | | 5.34 | | mV | extracted array | B |
-| Untrimmed offset, 3 sigma plus systematic | | 5.82 | | mV | extracted array | B |
+| Offset at VIN, 3 sigma of 30 mismatch samples | | 5.34 | | mV | extracted array | A |
+| Untrimmed offset, 3 sigma plus systematic | | 5.82 | | mV | extracted array | A |
 | Comparator noise at VIN, .noise estimate | 141 | 173 | 215 | uV rms | extracted array | A |
 | kT/C noise at VIN | 27.4 | 33.4 | 41.7 | uV rms | extracted array | A |
 | Sampling capacitance | 3.93 | 4.49 | 5.09 | pF | extracted array | A |
-| Active power from VDD and VREF | | 74.9 | | uW | extracted array | B |
-| of which from VREF | | 5.4 | | uW | extracted array | B |
-| Control logic power, routed | | 17.7 | | uW | routed logic, tt Liberty | C |
+| Active power from VDD and VREF | | 74.9 | | uW | extracted array | A |
+| of which from VREF | | 5.4 | | uW | extracted array | A |
+| Control logic power, routed | | 17.7 | | uW | routed logic, tt Liberty | B |
 | Power-down current, VDD, VREF and VCM | 0.006 | 0.006 | 0.837 | uA | extracted array, routed logic | A |
-| Conversion started 1 us after PD falls, code error | 0 | | 1 | LSB | extracted array | B |
-| Bias current after a 1 ms supply ramp, over its operating point | 1.000 | 1.000 | 1.000 | | schematic | B |
+| Conversion started 1 us after PD falls, code error | 0 | | 1 | LSB | extracted array | A |
+| Bias current after a 1 ms supply ramp, over its operating point | 1.000 | 1.000 | 1.000 | | schematic | A |
 | Top plate from the first START on | 0.085 | | 1.381 | V | extracted array | A |
-| Node x from the first START on | 0.459 | | 1.796 | V | extracted array | A |
+| Node x from the first START on | 0.457 | | 1.796 | V | extracted array | A |
 
 Runs:
 
-- A: `signoff sim signoff/sar_adc.toml model agreement convert powerdown --corner tt,ss_cold,ff_hot`, the same benches that `make check` runs.
-- B: the CI run of `make check`, `signoff run signoff/sar_adc.toml`, recorded in the README.
-- C: the flow bench on the routed and extracted logic (`make flow`, `doc/flow.md`), with continuous conversions.
-- D: `make model-mc`, record in `doc/model_mc.md`.
+- A: the CI run of `make check` (`signoff run signoff/sar_adc.toml` at tt, ss_cold and ff_hot), whose rows are listed in the README. `make datasheet-plots` reruns the model and convert benches at the same corners for the plots and gives the same figures.
+- B: the flow bench on the routed and extracted logic (`make flow`, `doc/flow.md`), with continuous conversions.
+- C: `make model-mc`, record in `doc/model_mc.md`.
 
-The transition levels behind DNL and INL are found by bisection in the model with its noise off, so they carry the mismatch-free weights of the extracted array at each corner. The mismatch of the MIM units is in run D only. Comparator noise is an estimate from .noise of the preamplifier at its balanced operating point, because ngspice has no periodic noise analysis, and is referred to VIN through alpha, the sampling capacitance over the whole top-plate capacitance (0.80 to 0.84). The offset of about -0.4 LSB puts every mid-code input within about 0.1 LSB of a transition, which is why the code error and the model agreement read 1 LSB at some corners.
+The transition levels behind DNL and INL are found by bisection in the model with its noise off, so they carry the mismatch-free weights of the extracted array at each corner. The mismatch of the MIM units is in run C only. Comparator noise is an estimate from .noise of the preamplifier at its balanced operating point, because ngspice has no periodic noise analysis, and is referred to VIN through alpha, the sampling capacitance over the whole top-plate capacitance (0.80 to 0.84). The offset of about -0.4 LSB puts every mid-code input within about 0.1 LSB of a transition, which is why the code error and the model agreement read 1 LSB at some corners.
 
 ### Across the wider corners
 
@@ -131,15 +130,15 @@ The kit's Liberty for sky130_fd_sc_hd has no 125 C corner, so the slow timing co
 
 ## Plots
 
-DNL and INL at the corner with the largest DNL (ff_hot, model, run A):
+DNL and INL at the corner with the largest DNL (ff_hot, model, `make datasheet-plots`):
 
 ![DNL and INL](dnl_inl.png)
 
-Output spectrum at the corner with the lowest SNDR (ff_hot, model, 4096 samples, run A):
+Output spectrum at the corner with the lowest SNDR (ff_hot, model, 4096 samples, `make datasheet-plots`):
 
 ![spectrum](spectrum.png)
 
-Code error of the eight DC inputs of the convert bench at the three sign-off corners (run A) and the seven crossings (`make crossings`), transistors with the extracted array:
+Code error of the eight DC inputs of the convert bench at the three sign-off corners (`make datasheet-plots`) and the seven crossings (`make crossings`), transistors with the extracted array:
 
 ![conversion error](conversion_error.png)
 

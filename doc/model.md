@@ -49,11 +49,11 @@ The figures come from the command benches of `signoff/sar_adc.toml`, run with `s
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| dnl_max_lsb | 0.0076 | 0.0063 | 0.0584 | 0.5 |
-| dnl_min_lsb | -0.0057 | -0.0445 | -0.0075 | -0.5 |
+| dnl_max_lsb | 0.0127 | 0.0063 | 0.0566 | 0.5 |
+| dnl_min_lsb | -0.0057 | -0.0321 | -0.0079 | -0.5 |
 | missing_codes | 0 | 0 | 0 | 0 |
-| inl_max_lsb | 0.0087 | 0.0342 | 0.0503 | |
-| sndr_db | 60.47 | 60.82 | 59.99 | 55 (58 at tt, stretch) |
+| inl_max_lsb | 0.0119 | 0.0303 | 0.0536 | |
+| sndr_db | 60.48 | 60.81 | 59.99 | 55 (58 at tt, stretch) |
 | max_diff_lsb (agreement) | 1 | 1 | 0 | 1 |
 
 | Parameter | tt | ss_cold | ff_hot |
@@ -70,4 +70,4 @@ The offset of about -0.4 LSB at VIN puts every mid-code input about 0.1 LSB belo
 
 ## Monte Carlo over the MIM mismatch
 
-`make model-mc` runs the weights deck through `signoff sim` with 200 fixed-seed mismatch samples at tt, so the kit's MIM mismatch is the one sign-off loads, and runs the model's static DNL on each sample's weights. It is not part of CI and takes about 11 min on two cores (3 min of weights decks, 8 min of transition searches). Its record, Model DNL over the MIM mismatch, is written by `scripts/model_mc.py` and lists the yield against +-0.5 LSB with no missing code, the worst sample and every failing sample. All 200 samples pass. The worst (sample 29) reaches +0.379 LSB at the MSB transition (code 511), and the worst major-carry DNL of the weights deck has a sigma of 0.112 LSB over the samples.
+`make model-mc` runs the weights deck through `signoff sim` with 200 fixed-seed mismatch samples at tt, so the kit's MIM mismatch is the one sign-off loads, and runs the model's static DNL on each sample's weights. It is not part of CI and takes about 11 min on two cores (3 min of weights decks, 8 min of transition searches). Its record, Model DNL over the MIM mismatch, is written by `scripts/model_mc.py` and lists the yield against +-0.5 LSB with no missing code, the worst sample and every failing sample. All 200 samples pass. The worst (sample 29) reaches +0.384 LSB at the MSB transition (code 511), and the worst major-carry DNL of the weights deck has a sigma of 0.112 LSB over the samples.

@@ -11,10 +11,10 @@ The weights bench of the extracted array (signoff/sar_cdac.toml) was run through
 | Samples | 200 |
 | Passing samples | 200 (100.0%) |
 | Samples with a missing code | 0 |
-| Largest DNL, mean and sigma | 0.071 LSB, 0.054 LSB |
-| Smallest DNL, mean and sigma | -0.068 LSB, 0.046 LSB |
-| Worst major-carry DNL of the weights bench (signed), mean and sigma | 0.002 LSB, 0.112 LSB |
-| Worst sample | 29: DNL +0.379 LSB at code 511, -0.023 LSB at code 351 |
+| Largest DNL, mean and sigma | 0.075 LSB, 0.054 LSB |
+| Smallest DNL, mean and sigma | -0.065 LSB, 0.046 LSB |
+| Worst major-carry DNL of the weights bench (signed), mean and sigma | 0.010 LSB, 0.112 LSB |
+| Worst sample | 29: DNL +0.384 LSB at code 511, -0.019 LSB at code 991 |
 
 ## Failing samples
 
