@@ -22,7 +22,7 @@ module sar_comparator_model (
 
     always @(posedge latch_clk) begin
         logic [31:0] first, second;
-        first = next_state(seeded ? state : seed);
+        first = next_state(seeded ? state : first_state(seed));
         second = next_state(first);
         comp <= vcm - top + noise_rms * gaussian(first, second) > offset;
         state <= second;

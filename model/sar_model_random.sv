@@ -10,6 +10,11 @@ package sar_model_random;
         return s;
     endfunction
 
+    // xorshift stays at zero from zero, so a zero seed starts elsewhere
+    function automatic logic [31:0] first_state(input logic [31:0] seed);
+        return seed == 32'd0 ? 32'h9e3779b9 : seed;
+    endfunction
+
     // open interval (0, 1), so the logarithm below stays finite
     function automatic real uniform(input logic [31:0] state);
         return (real'(state) + 0.5) / 4294967296.0;

@@ -26,7 +26,7 @@ module sar_sample_model (
     // the seed is read at the first draw, long after the plusargs are in
     always @(negedge rst) begin
         logic [31:0] first, second;
-        first = next_state(seeded ? state : seed);
+        first = next_state(seeded ? state : first_state(seed));
         second = next_state(first);
         vin_held <= vin + ktc_rms * gaussian(first, second);
         state <= second;
