@@ -1,5 +1,5 @@
 sar_cdac sample_cap: capacitance from the msb-side plates to the top plate
-* the plates as they track vin, top held at vcm and x at VSS by their resets (ac ground here);
+* the plates as they track vin, top and x held by their resets (ac ground here);
 * only the current into top counts, so plate strays to ground are left out
 
 vplates plates 0 dc 0 ac 1

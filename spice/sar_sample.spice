@@ -21,8 +21,8 @@ xpe VIN smp_b be VDD sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.35 as=0.183 ad=0.183
 xnt top rst VCM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ 6 pF top settles in the 385 ns track at ss_cold
 
 * lsb node to VCM
-* x is reset to VCM rather than VSS, so the bridge can pull it down by a few tens of mV
-* at the start of a conversion and through the MSB trials without reaching VSS
+* x is reset to VCM rather than VSS, so it can dip by about 0.15 V at the start of a
+* conversion and follow the bridge through the MSB trials without reaching VSS
 xnx x rst VCM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ 4.3 pF to VCM with 0.2 V of overdrive at ss_cold
 
 .ends sar_sample
