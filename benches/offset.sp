@@ -4,13 +4,17 @@ sar_adc offset: first decision of the comparator on its real input load
 .param tclk={1/6.5e6}
 .param tr=1.5u
 .param tramp={tr+6.5*tclk}
+.param tfine={tramp+34*tclk}
 .param span=6.4m
+.param fine=0.32m
 .csparam tclk={tclk}
 .csparam tr={tr}
 .csparam tramp={tramp}
+.csparam tfine={tfine}
 .csparam span={span}
+.csparam fine={fine}
 .csparam vhalf={vdd/2}
-.csparam tstop={tramp+64.5*tclk}
+.csparam tstop={tfine+32.5*tclk}
 
 * supplies and references, vin at mid scale
 vdd VDD 0 {vdd}
@@ -19,8 +23,13 @@ rref vref_src VREF 200
 vin vin_src 0 {vref/2}
 rin vin_src VIN 1k
 
-* vcm stays put through sampling and the alpha step, then ramps by +-span over 64 decisions
-vcm vcm_src 0 pwl(0 {vcm} {tramp-tclk} {vcm} {tramp} {vcm-span} {tramp+64*tclk} {vcm+span})
+* vcm stays put through sampling and the alpha step, then ramps by +-span over 32 decisions
+* and by +-fine over 32 more about the coarse flip, which the control section puts into vshift
+vcm vcm_base 0 {vcm}
+vcoarse vcm_coarse vcm_base pwl(0 0 {tramp-tclk} 0 {tramp} {-span} {tramp+32*tclk} {span}
++ {tramp+32.5*tclk} {span} {tramp+32.5*tclk+1n} 0)
+vshift vcm_shift vcm_coarse dc 0
+vfine vcm_src vcm_shift pwl(0 0 {tfine-tclk} 0 {tfine} {-fine} {tfine+32*tclk} {fine})
 rcm vcm_src VCM 1k
 
 * control as the sequencer drives it, through kit buffers
@@ -63,7 +72,18 @@ cw_compb comp_b 0 10f
 .control
 set num_threads=1
 save v(top) v(VCM) v(bm0) v(comp) v(latch_clk)
+let tcoarse = tramp + 32.1*tclk
+stop when time > $&tcoarse
 tran 0.5n $&tstop
+
+* top reset injection, with the plates still until the sampling gates open half a cycle later
+let tshut = tr - 5n
+let topen = tr + 60n
+meas tran top_shut find v(top) at=$&tshut
+meas tran vcm_shut find v(VCM) at=$&tshut
+meas tran top_open find v(top) at=$&topen
+meas tran vcm_open find v(VCM) at=$&topen
+let injection = 1000*((top_open - vcm_open) - (top_shut - vcm_shut))
 
 * alpha from the one-unit step of bm0
 let tbefore = tr + 2.4*tclk
@@ -74,14 +94,14 @@ meas tran plate0 find v(bm0) at=$&tbefore
 meas tran plate1 find v(bm0) at=$&tafter
 let alpha = 32*(top1 - top0)/(plate1 - plate0)
 
-* first 0 to 1 decision along the vcm ramp
-let step = 2*span/64
+* first 0 to 1 decision along the coarse ramp
+let step = 2*span/32
 let flips = 0
 let lastzero = -1
 let firstone = -1
 let previous = 0
 let k = 0
-repeat 64
+repeat 32
   let tdecide = tramp + (k + 0.5)*tclk + 0.4*tclk
   meas tran q find v(comp) at=$&tdecide
   let bit = q gt vhalf
@@ -91,27 +111,64 @@ repeat 64
   if bit = 0
     let lastzero = k
   end
-  if bit = 1
-    if firstone < 0
-      let firstone = k
-    end
+  if (bit = 1) and (firstone < 0)
+    let firstone = k
+  end
+  let previous = bit
+  let k = k + 1
+end
+echo "coarse: flips $&flips, last 0 at $&lastzero, first 1 at $&firstone"
+let coarse_inside = (flips eq 1) and (lastzero ge 0)
+let shift = 0
+if coarse_inside
+  let shift = -span + step*(lastzero + firstone + 1)/2
+end
+
+* fine ramp about the coarse flip
+delete all
+alter vshift dc = $&shift
+resume
+
+let fstep = 2*fine/32
+let flips = 0
+let lastzero = -1
+let firstone = -1
+let previous = 0
+let k = 0
+repeat 32
+  let tdecide = tfine + (k + 0.5)*tclk + 0.4*tclk
+  meas tran q find v(comp) at=$&tdecide
+  let bit = q gt vhalf
+  if bit ne previous
+    let flips = flips + 1
+  end
+  if bit = 0
+    let lastzero = k
+  end
+  if (bit = 1) and (firstone < 0)
+    let firstone = k
   end
   let previous = bit
   let k = k + 1
 end
 
 echo "alpha $&alpha, flips $&flips, last 0 at $&lastzero, first 1 at $&firstone"
-let inside = (flips eq 1) and (lastzero ge 0)
+let inside = coarse_inside and (flips eq 1) and (lastzero ge 0)
 if inside
   if alpha > 0.3
-    let rflip = -span + step*(lastzero + firstone + 1)/2
+    let rflip = shift - fine + fstep*(lastzero + firstone + 1)/2
     let offset = 1000*rflip/alpha
+    let offset_comparator = 1000*rflip
+    let injection_vin = injection/alpha
+    echo "comparator_offset_mv = $&offset_comparator"
     echo "input_offset_mv = $&offset"
+    echo "injection_mv = $&injection"
+    echo "injection_vin_mv = $&injection_vin"
   else
     echo "offset: alpha step not seen"
   end
 else
-  echo "offset: the decisions did not flip exactly once along the ramp"
+  echo "offset: the decisions did not flip exactly once along each ramp"
 end
 .endc
 .end

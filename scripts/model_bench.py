@@ -238,6 +238,16 @@ def convert_codes(text):
     return [int(code) for _, code, _ in found], [int(ideal) for _, _, ideal in found]
 
 
+def nearest_transition(levels, level_lsb):
+    """The code whose lower transition lies nearest an input, and the input's signed distance
+    from it in lsb. levels[c - 1] is the transition into code c."""
+    levels = list(levels)
+    if not levels:
+        raise BenchError("no transition levels to compare with")
+    index = min(range(len(levels)), key=lambda i: abs(level_lsb - levels[i]))
+    return index + 1, level_lsb - levels[index]
+
+
 def agreement_bench(env):
     vref = float(env["SIGNOFF_VREF"])
     inputs = convert_inputs(ROOT / "benches/convert.sp", vref)
@@ -259,9 +269,14 @@ def agreement_bench(env):
     if model.size != 8:
         raise BenchError(f"the model gave {model.size} codes, not 8")
 
+    # an input that lies close to a transition of the model can differ by one code for a
+    # small difference between model and transistors, so each distance is shown
+    levels, _ = adc_metrics.read_transitions(run_model(env["SIGNOFF_DIR"], "transitions",
+                                                       "transitions.txt", arguments))
     for number, (level, code, model_code, ideal_code) in enumerate(zip(inputs, transistor, model, ideal), 1):
+        nearest, distance = nearest_transition(levels, 1024 * level / vref)
         print(f"conversion {number}: vin {level:.6f} V, transistors {code}, model {model_code}, "
-              f"ideal {ideal_code}")
+              f"ideal {ideal_code}, {distance:+.3f} lsb from the model's transition into {nearest}")
     print(f"max_diff_lsb = {max(abs(code - int(m)) for code, m in zip(transistor, model))}")
 
 

@@ -1,4 +1,4 @@
-* sampling gates and top-plate reset
+* sampling gates, top-plate and x resets
 .subckt sar_sample VIN VCM bm4 bm3 bm2 bm1 bm0 be top x smp smp_b rst VDD VSS
 
 * transmission gates, width by plate weight
@@ -24,5 +24,15 @@ xnt top rst VCM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 p
 * x is reset to VCM rather than VSS, so it can dip by about 0.15 V at the start of a
 * conversion and follow the bridge through the MSB trials without reaching VSS
 xnx x rst VCM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ 4.3 pF to VCM with 0.2 V of overdrive at ss_cold
+
+* reset injection dummies
+* source and drain both on the node, gate on the complement of rst, so each takes back the
+* channel and overlap charge that its switch leaves as it opens. Half of the switch width
+* leaves 10 to 20 uV on the top plate; 2.04 um is the zero of the injection step at tt and
+* ff_hot and leaves at most 6 uV at every corner and crossing
+xirn rst_b rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ minimum, 5 fF of dummy gate
+xirp rst_b rst VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26  $ 2x nmos
+xdt top rst_b top VSS sky130_fd_pr__nfet_01v8 w=2.04 l=0.15 as=0.592 ad=0.592 ps=4.66 pd=4.66  $ about half of xnt, sized by the step
+xdx x rst_b x VSS sky130_fd_pr__nfet_01v8 w=1.02 l=0.15 as=0.296 ad=0.296 ps=2.62 pd=2.62  $ about half of xnx, sized by the step
 
 .ends sar_sample

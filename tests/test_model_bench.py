@@ -129,3 +129,15 @@ def test_failing_simulation_fails_the_bench(tmp_path, env, monkeypatch):
 def test_bench_outside_signoff_exits_non_zero(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model_bench.main(["model"]) != 0
+
+
+def test_nearest_transition_is_signed_and_picks_the_closer_edge():
+    levels = [0.6, 1.4, 2.5, 3.5]
+    assert model_bench.nearest_transition(levels, 1.2) == (2, pytest.approx(-0.2))
+    assert model_bench.nearest_transition(levels, 0.9) == (1, pytest.approx(0.3))
+    assert model_bench.nearest_transition(list(reversed(levels)), 3.3)[1] == pytest.approx(-0.2)
+
+
+def test_nearest_transition_needs_levels():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.nearest_transition([], 1.0)
