@@ -4,6 +4,7 @@
 //   +mode=transitions   every code-transition level by bisection, in lsb of vref/1024
 //   +mode=sine          coherent sine record, one code a line
 //   +mode=dc            the inputs of +inputs (volts, one a line), one code a line
+//   +mode=levels        the transition levels of the codes in +codes (one a line), by bisection
 // results go to +record; model parameters pass straight through to sar_adc_model
 module sar_adc_model_bench;
     localparam real CLOCK_PERIOD = 1000.0 / 6.5;
@@ -79,6 +80,40 @@ module sar_adc_model_bench;
         end
     endtask
 
+    // each code is bisected over the whole input range on its own, so the codes may come in any order
+    task automatic find_levels(input int record, input real vref, input real resolution, input string codes);
+        int file, target, code, count;
+        real lsb, below, above, middle;
+
+        lsb = vref / 1024.0;
+        file = $fopen(codes, "r");
+        if (file == 0) $fatal(1, "bench: cannot open %s", codes);
+        $fdisplay(record, "resolution %g", resolution);
+        count = 0;
+        while ($fscanf(file, "%d", target) == 1) begin
+            if (target < 1 || target > 1023) $fatal(1, "bench: no transition to code %0d", target);
+            below = -0.1 * vref;
+            above = 1.1 * vref;
+            convert(below, code);
+            if (code >= target) $fatal(1, "bench: code %0d at %f V, not under %0d", code, below, target);
+            convert(above, code);
+            if (code < target) $fatal(1, "bench: code %0d at %f V, not %0d or more", code, above, target);
+            while (above - below > resolution * lsb) begin
+                middle = (below + above) / 2.0;
+                convert(middle, code);
+                if (code >= target)
+                    above = middle;
+                else
+                    below = middle;
+            end
+            $fdisplay(record, "transition %0d %.7f", target, (below + above) / 2.0 / lsb);
+            count++;
+        end
+        if (!$feof(file)) $fatal(1, "bench: cannot read code %0d of %s", count + 1, codes);
+        $fclose(file);
+        if (count == 0) $fatal(1, "bench: no codes in %s", codes);
+    endtask
+
     task automatic convert_sine(input int record, input real vref);
         int samples, cycles, settle, code;
         real amplitude;
@@ -111,7 +146,7 @@ module sar_adc_model_bench;
     endtask
 
     initial begin
-        string mode, record_path, inputs;
+        string mode, record_path, inputs, codes;
         int record;
         real vref;
 
@@ -132,6 +167,9 @@ module sar_adc_model_bench;
         end else if (mode == "dc") begin
             if (!$value$plusargs("inputs=%s", inputs)) $fatal(1, "bench: no +inputs");
             convert_list(record, inputs);
+        end else if (mode == "levels") begin
+            if (!$value$plusargs("codes=%s", codes)) $fatal(1, "bench: no +codes");
+            find_levels(record, vref, plusarg("resolution", 1.0e-4), codes);
         end else begin
             $fatal(1, "bench: unknown mode %s", mode);
         end

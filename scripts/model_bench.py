@@ -81,10 +81,12 @@ def build_deck(deck, env):
     return "\n".join(output) + "\n"
 
 
-def run_deck(name, deck, env):
+def run_deck(name, deck, env, edit=None):
+    """Run a deck in the run folder, after edit (a function of the built text) when one is given."""
     directory = Path(env["SIGNOFF_DIR"])
     path = directory / f"{name}.sp"
-    path.write_text(build_deck(ROOT / deck, env))
+    text = build_deck(ROOT / deck, env)
+    path.write_text(edit(text) if edit else text)
     log = directory / f"{name}.log"
     with open(log, "w") as handle:
         status = subprocess.run(["ngspice", "-b", path.name], cwd=directory, stdout=handle,
