@@ -85,9 +85,9 @@ convert: cosim
 	signoff sim signoff/sar_adc.toml convert --corner tt
 	grep -E '^conversion|max_error' build/signoff/sar_adc.sim.convert/spec/convert/tt/run.log
 
-# block benches, startup and convert at every crossing corner, outside CI
+# block benches, startup, convert, drivers, carries and modes at every crossing corner, outside CI
 JOBS ?= $(shell nproc)
-CROSSING_BENCHES := preamp recovery latch bias leakage startup convert
+CROSSING_BENCHES := preamp recovery latch bias leakage startup convert drivers carries modes
 CROSSING_CONFIG := corners/crossings.toml
 CROSSING_CORNERS = $(shell python3 scripts/crossings.py --config $(CROSSING_CONFIG) --list-corners)
 

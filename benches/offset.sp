@@ -125,22 +125,23 @@ if coarse_inside
 end
 
 * fine ramp about the coarse flip
+* near the flip the previous decision moves the next by a few tens of uV, so 0 and 1 may
+* alternate over a step or two; the flip is the middle of that band
 delete all
 alter vshift dc = $&shift
 resume
 
 let fstep = 2*fine/32
-let flips = 0
+let first = -1
 let lastzero = -1
 let firstone = -1
-let previous = 0
 let k = 0
 repeat 32
   let tdecide = tfine + (k + 0.5)*tclk + 0.4*tclk
   meas tran q find v(comp) at=$&tdecide
   let bit = q gt vhalf
-  if bit ne previous
-    let flips = flips + 1
+  if k = 0
+    let first = bit
   end
   if bit = 0
     let lastzero = k
@@ -148,12 +149,14 @@ repeat 32
   if (bit = 1) and (firstone < 0)
     let firstone = k
   end
-  let previous = bit
+  let last = bit
   let k = k + 1
 end
+let band = lastzero - firstone + 1
+let band_uv = 1e6*fstep*band
 
-echo "alpha $&alpha, flips $&flips, last 0 at $&lastzero, first 1 at $&firstone"
-let inside = coarse_inside and (flips eq 1) and (lastzero ge 0)
+echo "alpha $&alpha, first $&first, last $&last, last 0 at $&lastzero, first 1 at $&firstone"
+let inside = coarse_inside and (first = 0) and (last = 1) and (band ge 0) and (band le 3)
 if inside
   if alpha > 0.3
     let rflip = shift - fine + fstep*(lastzero + firstone + 1)/2
@@ -161,6 +164,7 @@ if inside
     let offset_comparator = 1000*rflip
     let injection_vin = injection/alpha
     echo "comparator_offset_mv = $&offset_comparator"
+    echo "decision_band_uv = $&band_uv"
     echo "input_offset_mv = $&offset"
     echo "injection_mv = $&injection"
     echo "injection_vin_mv = $&injection_vin"
@@ -168,7 +172,7 @@ if inside
     echo "offset: alpha step not seen"
   end
 else
-  echo "offset: the decisions did not flip exactly once along each ramp"
+  echo "offset: the fine ramp did not cross the flip once, within three steps"
 end
 .endc
 .end

@@ -22,6 +22,9 @@ FIGURES = {
     "leakage": ["preamp_ua", "latch_ua", "bias_ua", "leakage_ua"],
     "startup": ["ibias_ratio"],
     "convert": ["max_error_lsb", "top_min_v", "top_max_v"],
+    "drivers": ["settle_max_lsb"],
+    "carries": ["carry_dnl_max_lsb", "carry_model_diff_max_lsb"],
+    "modes": ["top_min_v", "top_max_v", "x_min_v", "x_max_v"],
 }
 
 # limits of the architecture that a bench figure measures directly
