@@ -31,30 +31,31 @@ xme d5 en_d en_l pge nge VDD VSS sar_driver_gate
 xpo4 bm4 pg4 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16  $ lvt needs l of 0.35
 xno4 bm4 ng4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ full VDD gate drive, bm3 holds against it
 
-* bm3 rises as bm4 falls after a 0 in bit 9 and must hold in the same way
+* every later plate rises as the next larger one falls after a 0 and must hold in the same way
+* a plain pfet with only VREF of gate drive left bm0 at 0.75 V 60 ns after its trial at sf, 1.62 V,
+* -40 C, so every msb-side pull-up is lvt
 xpo3 bm3 pg3 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58  $ half of bm4
-xno3 bm3s ng3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ halved with the weight
+xno3 bm3s ng3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ as bm4, holds against the top plate's recovery after the first trial
 xrn3 bm3 bm3s VSS sky130_fd_pr__res_high_po w=0.35 l=11.7 $ 12.6 kohm at tt
-xnb3 bm3 late bm3s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ twice the pull-down
-xpo2 bm2 pg2 VREF VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58  $ halved with the weight
-xno2 bm2s ng2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ halved with the weight
+xnb3 bm3 late bm3s VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ twice the pull-down
+xpo2 bm2 pg2 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58  $ halved with the weight
+xno2 bm2s ng2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ halved with the weight
 xrn2 bm2 bm2s VSS sky130_fd_pr__res_high_po w=0.35 l=24.1 $ 24.9 kohm at tt
-xnb2 bm2 late bm2s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ twice the pull-down
-xpo1 bm1 pg1 VREF VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 as=0.218 ad=0.218 ps=2.08 pd=2.08  $ halved with the weight
-xno1 bm1s ng1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ minimum
+xnb2 bm2 late bm2s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ twice the pull-down
+xpo1 bm1 pg1 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 as=1.45 ad=1.45 ps=10.58 pd=10.58  $ halved with the weight
+xno1 bm1s ng1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ halved with the weight
 xrn1 bm1 bm1s VSS sky130_fd_pr__res_high_po w=0.35 l=50.2 $ 50.9 kohm at tt
-xnb1 bm1 late bm1s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26  $ twice the pull-down
-xpo0 bm0 pg0 VREF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ minimum, one unit
-xno0 bm0s ng0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ minimum, one unit
+xnb1 bm1 late bm1s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ twice the pull-down
+xpo0 bm0 pg0 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 as=0.725 ad=0.725 ps=5.58 pd=5.58  $ halved with the weight
+xno0 bm0s ng0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ minimum
 xrn0 bm0 bm0s VSS sky130_fd_pr__res_high_po w=0.35 l=104.6 $ 105 kohm at tt
 xnb0 bm0 late bm0s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26  $ twice the pull-down
-xpoe be pge VREF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ as bm0
+xpoe be pge VREF VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 as=0.725 ad=0.725 ps=5.58 pd=5.58  $ as bm0
 xnoe bes nge VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ as bm0
 xrne be bes VSS sky130_fd_pr__res_high_po w=0.35 l=104.6 $ as bm0
 xnbe be late bes VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26  $ as bm0
 
 * lsb-side plates, always driven
-* sized as the msb side: a 16-unit plate must settle in 60 ns whatever its weight at the top
 xl4 d4 bl4 VREF VDD VSS sar_driver_lsb16
 xl3 d3 bl3 VREF VDD VSS sar_driver_lsb8
 xl2 d2 bl2 VREF VDD VSS sar_driver_lsb4
@@ -92,10 +93,10 @@ xnd ng en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1
 * gate drive. Every plate that can rise against a falling one has an lvt pull-up that outruns it,
 * because with plain pfets the rising plate and x were dragged below VSS.
 .subckt sar_driver_lsb16 d plate VREF VDD VSS
-xpi d_b d VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ predriver
-xni d_b d VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ predriver
-xpo plate d_b VREF VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58  $ never rises against a falling plate
-xno plate d_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ a third of the pmos, full VDD gate drive
+xpi d_b d VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ predriver, as bl2 with the same pull-up
+xni d_b d VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ predriver, turns the pull-up on
+xpo plate d_b VREF VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58  $ lvt, a plain pfet has about 0.2 V of overdrive from VREF when slow and cold
+xno plate d_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ as bm4, full VDD gate drive
 .ends sar_driver_lsb16
 
 .subckt sar_driver_lsb8 d plate VREF VDD VSS

@@ -40,3 +40,5 @@ At half cycle 0 the x reset closes in the same instant as the LSB code is cleare
 x is reset to VSS while the top plate is reset to VCM, and the bridge couples every later step of the top plate into x with about 3 % of its size. For an input near full scale the first trial moves the top plate down by 0.52 V at ss_cold (top_min_v), so x sits 17 mV below VSS through the MSB trials (x_msb_min_v). No driver can remove this. It needs x to be reset above VSS or held in reset through the MSB trials, and both change the sampling scheme of the architecture.
 
 Both dips were later removed by resetting x to VCM instead of VSS (doc/notes/sample-x-reset-to-vcm.md).
+
+bl4 later got an lvt pull-up as well, because a plain pfet with only VREF of gate drive settles too slowly when slow and cold (doc/notes/driver-plate-settling.md).
