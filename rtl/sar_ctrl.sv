@@ -66,10 +66,17 @@ module sar_ctrl (
 
     logic [10:0] d_next;
 
+    // the msb side keeps its code after a conversion and meets vin again only at the next
+    // sampling, because plates that fall while the top reset closes take the top below VSS.
+    // The lsb side is cleared as x is reset, as at a launch. en stays high until the next
+    // launch, so the held code stays driven, and falls with PD, so the msb plates float
+    // while the top reset closes.
     always_comb begin
         d_next = d;
-        if (launch || !busy_next) begin
+        if (launch) begin
             d_next = '0;
+        end else if (!busy_next) begin
+            d_next[4:0] = '0;
         end else begin
             if (trial_bit(count) != 4'd15)
                 d_next[trial_bit(count)] = comp;
@@ -89,6 +96,7 @@ module sar_ctrl (
             smp          <= 1'b0;
             active       <= 1'b0;
             latch_enable <= 1'b0;
+            en           <= 1'b0;
             d            <= '0;
             dout         <= '0;
             done         <= 1'b0;
@@ -98,6 +106,7 @@ module sar_ctrl (
             smp          <= busy_next && count_next < 4'd3;
             active       <= busy_next && count_next != 4'd0;
             latch_enable <= busy_next && count_next >= 4'd3;
+            en           <= busy_next ? count_next >= 4'd3 : en;
             d            <= d_next;
             done         <= last;
             if (last)
@@ -113,7 +122,6 @@ module sar_ctrl (
             released <= (busy && count == 4'd2) || (released && active);
 
     assign rst = !(released && active);
-    assign en  = !smp;
 
     // latch_clk gates the clk-low half with a posedge-registered enable, so
     // the enable only moves while clk is high and the gate cannot glitch

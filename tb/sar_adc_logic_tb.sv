@@ -100,6 +100,8 @@ module sar_adc_logic_tb;
     logic        ref_done = 1'b0;
     logic [9:0]  ref_dout = '0;
     logic [9:0]  ref_code = '0;
+    logic [4:0]  ref_held = '0;
+    logic        ref_en = 1'b0;
     logic        ref_deposit = 1'b0;
     logic        deposit_busy;
     int          deposit_count;
@@ -111,13 +113,32 @@ module sar_adc_logic_tb;
         ref_count = 0;
         ref_done = 1'b0;
         ref_dout = '0;
+        ref_held = '0;
+        ref_en = 1'b0;
         ref_deposit = 1'b0;
     endtask
+
+    // d expected from the reference state: zero while sampling, the trial code during the
+    // conversion, and after it the msb side held with the lsb side cleared
+    function automatic logic [10:0] expected_d;
+        logic [9:0] mask, trial;
+        int j;
+        if (ref_busy && ref_count >= 3) begin
+            j = ref_count - 3;
+            mask = ~(10'h3ff >> j);
+            trial = (ref_code & mask) | (10'h200 >> j);
+            return plates(trial);
+        end
+        if (!ref_busy)
+            return {ref_held, 6'b0};
+        return '0;
+    endfunction
 
     always @(posedge pd) reference_reset();
 
     always @(posedge clk) begin : reference_step
         logic busy, last, launch, ready_before;
+        logic [10:0] held_before;
         int count;
 
         #0.001;
@@ -137,6 +158,7 @@ module sar_adc_logic_tb;
             end
 
             if (ready_before) begin
+                held_before = expected_d();
                 busy = ref_deposit ? deposit_busy : ref_busy;
                 count = ref_deposit ? deposit_count : ref_count;
                 ref_deposit = 1'b0;
@@ -157,6 +179,10 @@ module sar_adc_logic_tb;
                     ref_busy = 1'b0;
                     ref_count = 0;
                 end
+                if (ref_busy)
+                    ref_en = ref_count >= 3;
+                else
+                    ref_held = held_before[10:6];
             end
         end
     end
@@ -173,29 +199,22 @@ module sar_adc_logic_tb;
     // expected outputs from the reference, by half cycle
     task automatic check_outputs;
         int half;
-        logic exp_smp, exp_rst, exp_latch;
+        logic exp_smp, exp_rst, exp_en, exp_latch;
         logic [10:0] exp_d;
-        logic [9:0] mask, trial;
-        int j;
 
         half = ref_busy ? 2 * ref_count + (clk ? 0 : 1) : -1;
         exp_smp = ref_busy && half <= 5;
         exp_rst = !(ref_busy && half >= 5);
+        exp_en = ref_busy ? !exp_smp : ref_en;
         exp_latch = ref_busy && ref_count >= 3 && !clk;
-        exp_d = '0;
-        if (ref_busy && ref_count >= 3) begin
-            j = ref_count - 3;
-            mask = ~(10'h3ff >> j);
-            trial = (ref_code & mask) | (10'h200 >> j);
-            exp_d = plates(trial);
-        end
+        exp_d = expected_d();
 
         if (smp !== exp_smp)
             fail($sformatf("smp %b, expected %b in half cycle %0d", smp, exp_smp, half));
         if (rst !== exp_rst)
             fail($sformatf("rst %b, expected %b in half cycle %0d", rst, exp_rst, half));
-        if (en !== !exp_smp)
-            fail($sformatf("en %b, expected %b in half cycle %0d", en, !exp_smp, half));
+        if (en !== exp_en)
+            fail($sformatf("en %b, expected %b in half cycle %0d", en, exp_en, half));
         if (latch_clk !== exp_latch)
             fail($sformatf("latch_clk %b, expected %b in half cycle %0d", latch_clk, exp_latch, half));
         if (d !== exp_d)
@@ -214,7 +233,7 @@ module sar_adc_logic_tb;
     // PD resets the logic at once, without a clock edge
     always @(posedge pd) begin
         #0.001;
-        if (smp !== 1'b0 || rst !== 1'b1 || en !== 1'b1 || latch_clk !== 1'b0 || d !== '0
+        if (smp !== 1'b0 || rst !== 1'b1 || en !== 1'b0 || latch_clk !== 1'b0 || d !== '0
                 || done !== 1'b0 || dout !== '0)
             fail($sformatf("outputs not reset 1 ps after PD rose: smp %b rst %b en %b latch_clk %b d %b done %b dout %b",
                            smp, rst, en, latch_clk, d, done, dout));
@@ -264,13 +283,23 @@ module sar_adc_logic_tb;
             fail($sformatf("%s: %0d conversions finished, expected %0d", what, conversions - previous, count));
     endtask
 
-    // a single conversion from a one-cycle START pulse
+    // a single conversion from a one-cycle START pulse, which clears the code held on the
+    // msb side at its launch and leaves its own code there when it ends with START low
     task automatic convert_one(input int code);
         int previous;
+        logic [9:0] bits;
         previous = conversions;
         vin = mid_code(code);
         pulse_start();
+        if (smp !== 1'b1 || en !== 1'b0 || d !== '0)
+            fail($sformatf("launch of code %0d: smp %b en %b d %b, expected sampling with en low and d cleared",
+                           code, smp, en, d));
         idle_cycles(14);
+        #10;
+        bits = code;
+        if (d !== {bits[9:5], 6'b0} || en !== 1'b1)
+            fail($sformatf("after the conversion of code %0d: en %b d %b, expected en high and d %b",
+                           code, en, d, {bits[9:5], 6'b0}));
         expect_conversions(previous, 1, $sformatf("pulsed conversion of code %0d", code));
     endtask
 
@@ -383,6 +412,9 @@ module sar_adc_logic_tb;
             #30;
             set_pd(1'b0);
             idle_cycles(3);
+            #10;
+            if (en !== 1'b0 || d !== '0)
+                fail($sformatf("released after PD in half cycle %0d: en %b d %b, expected both low", half, en, d));
             convert_one(17 + 37 * half);
         end
 

@@ -72,6 +72,21 @@ module sar_ctrl_reset_tb #(
         #(HALF) clk = ~clk;
     end
 
+    // levels of the plate controls between conversions, which a wrong level stops the test on
+    int level_errors = 0;
+
+    task automatic expect_levels(input logic held, input string when);
+        logic expected_en;
+        logic [10:0] expected_d;
+        expected_en = held;
+        expected_d = held ? {dout[9:5], 6'b0} : '0;
+        if (en !== expected_en || d !== expected_d) begin
+            level_errors++;
+            $display("en %b d %b at %0.3f ns, %s, expected en %b d %b",
+                     en, d, $realtime, when, expected_en, expected_d);
+        end
+    endtask
+
     task automatic check_half_cycles(input int count, input string when);
         repeat (count) begin
             @(clk);
@@ -95,6 +110,7 @@ module sar_ctrl_reset_tb #(
         #20;
         pd = 1'b0;
         check_half_cycles(20, "after PD fell, START low");
+        expect_levels(1'b0, "released, before the first conversion");
 
         @(posedge clk);
         #10;
@@ -107,13 +123,18 @@ module sar_ctrl_reset_tb #(
         // without a finished conversion the sequencer was never exercised, so no count is given
         if (done_pulses != 1)
             $fatal(1, "%0d DONE pulses in the first conversion, expected 1", done_pulses);
+        expect_levels(1'b1, "after the first conversion, which ends with START low");
 
         @(posedge clk);
         #30;
         pd = 1'b1;
         #(SETTLE);
         check("PD high again");
+        expect_levels(1'b0, "PD high again");
         check_half_cycles(6, "PD high again, clock running");
+
+        if (level_errors != 0)
+            $fatal(1, "%0d wrong levels of en and d between conversions", level_errors);
 
         $display("checks made: %0d", checks);
         $display("unknown_outputs = %0d", $countones(unknown));

@@ -11,10 +11,10 @@ Half cycle 0 is the rising CLK edge at which START is seen high. The expected le
 | Output | Expected level |
 |---|---|
 | smp | high in half cycles 0 to 5 |
-| en | the inverse of smp |
+| en | low in half cycles 0 to 5, high from half cycle 6 until the next launch, low while PD is high and after PD until a conversion reaches half cycle 6 |
 | rst | low in half cycles 5 to 25, high otherwise and while PD is high |
 | latch_clk | high in half cycles 7, 9 ... 25 |
-| d | zero in half cycles 0 to 5, then the bits already decided and one trial bit, MSB first, on d10..d6 and d4..d0 (d5 is never set) |
+| d | zero in half cycles 0 to 5, then the bits already decided and one trial bit, MSB first, on d10..d6 and d4..d0 (d5 is never set); after a conversion that starts no new one, d10..d6 hold the code's five MSBs and d4..d0 are zero until the next launch; zero while PD is high and after PD until a conversion ends |
 | done | high in half cycles 26 and 27 |
 | dout | loaded in half cycle 26 and held until the next DONE, cleared at once when PD rises |
 
@@ -23,11 +23,11 @@ An event monitor also fails any output that moves other than at a clock edge or 
 | Case | Conversions |
 |---|---|
 | every code from 0 to 1023 with START held high, DONE every 13 cycles and 1024 DONE pulses counted on the logic | 1024 |
-| one-cycle START pulses at codes 0, 1, 4, 15, 16, 31, 32, 63, 64, 127, 128, 255, 256, 341, 511, 512, 682, 703, 767, 768, 991, 992, 1019, 1022 and 1023 | 27 |
+| one-cycle START pulses at codes 0, 1, 4, 15, 16, 31, 32, 63, 64, 127, 128, 255, 256, 341, 511, 512, 682, 703, 767, 768, 991, 992, 1019, 1022 and 1023, each also checked 10 ns after its launch (smp high, en low, d cleared) and one cycle after it ends (en high, the code's MSBs on d10..d6, d4..d0 zero) | 27 |
 | two pulsed conversions 0 to 3 idle cycles apart | 8 |
 | a START pulse of 20 ns between rising edges, which is never seen | 0 |
 | a second START pulse seen at each edge 1 to 13 of a running conversion, ignored except at edge 13, where the next conversion starts | 14 |
-| PD raised in the middle of each half cycle 0 to 27, then released and one conversion (the conversion interrupted in half cycle 26 or 27 has already finished) | 30 |
+| PD raised in the middle of each half cycle 0 to 27, then released, en and d checked low once the logic is released, and one conversion (the conversion interrupted in half cycle 26 or 27 has already finished) | 30 |
 | PD raised exactly at a rising and at a falling CLK edge | 2 |
 | PD released at eight points of one clock period with START held high | 8 |
 | the unused sequencer states (count 13, 14 or 15 while busy, and a count while idle) deposited mid-conversion, with START low or high | 2 |
@@ -48,7 +48,7 @@ When PD falls in the same time step as the edge, Icarus lets the first flop see 
 
 ## Reset test
 
-`tb/sar_ctrl_reset_tb.sv` starts sar_ctrl with every input unknown, raises PD with the clock still unknown, then runs the clock with PD high, releases PD and makes one conversion. comp stays unknown until the first latch clock, as the comparator latch does. All 26 output bits are checked for X or Z after each input change and in every half cycle, while PD is high, after the release and during the conversion. `unknown_outputs` is the number of bits found unknown at any check. The test stops without a count if the conversion gives no DONE pulse.
+`tb/sar_ctrl_reset_tb.sv` starts sar_ctrl with every input unknown, raises PD with the clock still unknown, then runs the clock with PD high, releases PD and makes one conversion. comp stays unknown until the first latch clock, as the comparator latch does. All 26 output bits are checked for X or Z after each input change and in every half cycle, while PD is high, after the release and during the conversion. `unknown_outputs` is the number of bits found unknown at any check. The levels of en and d are also checked at three points: after the release and before the conversion (both low), after the conversion, which ends with START low (en high, d10..d6 equal to DOUT9..DOUT5, d4..d0 zero), and when PD rises again (both low). The test stops without a count if the conversion gives no DONE pulse or any of these levels is wrong.
 
 The same test runs on the routed netlist of the OpenROAD flow (`build/sar_ctrl_routed.json` from `make all`, written out as Verilog in the run folder) with the kit's functional cell models and a unit delay of 1 ns, and waits 10 ns after each change there. Its count is added to that of the RTL.
 
