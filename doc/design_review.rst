@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the specification and the plan. Each finding below was shown with a failing case, and the plan was changed to close it. Rows 11 and 12 were found in the review of the first circuit, and rows 13 to 17 by one more reviewer, who saw the specification and the revised plan and worked by reading and hand calculation. Row 18 is a change made to the plan after the circuit was built, and row 19 came from its review by one more reviewer, who saw only the specification, the plan and the change and worked by hand. The last column names the bench or run that covers the case now, or says why none does yet.
+The plan was reviewed before design work by reviewers who saw only the specification and the plan. Each finding below was shown with a failing case, and the plan was changed to close it. Rows 11 and 12 were found in the review of the first circuit, and rows 13 to 17 by one more reviewer, who saw the specification and the revised plan and worked by reading and hand calculation. Row 18 is a change made to the plan after the circuit was built, and row 19 came from its review by one more reviewer, who saw only the specification, the plan and the change and worked by hand. Rows 20 to 24 came from the review of the converter once every row of the specification was met, which ran conversions ending with START low, PD at several phases, over-range inputs and transition sweeps at the carries on transistors outside CI, and row 25 was met while mending row 20. The last column names the bench or run that covers the case now, or says why none does yet.
 
 .. list-table::
    :header-rows: 1
@@ -106,8 +106,39 @@ The plan was reviewed before design work by reviewers who saw only the specifica
    * - 19
      - With both reset switches on the VCM pin, they open at the same rst level, and channel and overlap charge of the x switch (about 1 fC) can pass through the still-closed top switch onto the top plate, about 0.12 mV at VIN by hand, which takes the hand budget of the untrimmed offset from 6.9 to 7.1 mV.
      - low
-     - None. The offset bench holds the real sar_sample and measures the systematic offset unchanged at -0.48 mV at tt (its ramp resolves 0.1 mV at the comparator). Opening the x reset a few ns after the top reset would remove the term.
-     - offset bench, offset_systematic and offset_mismatch, and the untrimmed offset goal
+     - None at first. The offset bench, which holds the real sar_sample, measured the systematic offset unchanged at -0.48 mV at tt with its 0.2 mV steps. The dummy on x of row 23 now takes that charge back at its source.
+     - offset bench, offset_systematic, offset_mismatch and injection_mv, and the untrimmed offset goal
+
+   * - 20
+     - A conversion at code 1023 that ends with START low: at the DONE edge d was cleared while the top reset closed, every plate at VREF fell to VSS at full driver speed, and the top plate dipped to -24 mV at sf, 1.62 V, -40 C, -23 mV at tt, -20 mV at ss_cold and -16 mV at ff_hot. PD raised mid-conversion cleared d in the same way, asynchronously. The convert bench holds START high, so no row saw it.
+     - serious
+     - The MSB-side code is held after a conversion that starts no new one, and cleared only at the next launch, with the sampling gates closing. d4..d0 are still cleared as x is reset. en is a register of its own, low with PD and while sampling, so with PD the MSB-side plates float with their charge while the top reset closes (doc/notes/ctrl-mode-changes.md).
+     - modes bench (single-shot conversions ending in codes 1023 and 0, PD raised mid-conversion and released, a conversion 1 us after PD falls), rows modes_top_low, modes_top_high, modes_x_low and modes_x_high at every corner and in the crossings record; logic bench and reset test for the held code and en
+   * - 21
+     - The offset deck ramped VCM in 0.2 mV steps at the comparator, so the model's offset was a whole step (-0.4000 mV at tt and ss_cold), uncertain by 0.085 LSB at VIN, while the -0.41 LSB systematic offset left every mid-code convert input 0.09 LSB from a transition. The agreement read 1 LSB at tt (codes 703 and 767) and ss_cold (703 and 127).
+     - moderate
+     - A coarse ramp in 0.4 mV steps, then a fine one in 20 uV steps about its flip, in one transient of the same length. The agreement bench prints each input's distance from the model's nearest transition (doc/notes/offset-resolution.md).
+     - offset bench (offset_systematic, offset_mismatch, and the model's offset at every corner); agreement bench (model_agreement)
+   * - 22
+     - Sampling 1.25 V (over range) after a code-0 conversion takes the top plate to about 1.5 V at ss_cold, within 0.1 V of VDD, because the sampling gates move the plates before the top reset conducts fully.
+     - low
+     - None inside the input range. The mend of row 20 leaves it unchanged (1.492 V at ss_cold before and after).
+     - modes bench, overrange_top_max_v at every corner, a figure that no row holds
+   * - 23
+     - When the top reset opened at half cycle 5, its charge stepped the top plate by -0.53 mV at tt (-0.35 mV at ss_cold, -0.76 mV at ff_hot) against VCM with the plates still, -0.64 mV at VIN at tt, more than the systematic offset. A background calibration, whose decision is taken with the reset closed, could not remove it. The same charge of the x switch is the term of row 19.
+     - serious
+     - A dummy NMOS on top (W = 2.04 um) and one on x (W = 1.02 um), source and drain on the node and gate on the complement of rst, sized by simulating the step. The step is now within 6 uV at every corner and crossing (doc/notes/sample-reset-injection.md). The disturbance of the calibration decision by the tracking current comes with the calibration and is not covered yet.
+     - offset bench, injection_mv and injection_vin_mv at every corner, and offset_systematic
+   * - 24
+     - Mid-code inputs at sf, 1.62 V, -40 C: 24.5 to 31.5 LSB all converted to 32, 89.5 to 95.5 to 96 and 988.5 to 991.5 to 992, and code 32 was 1.3 LSB wide at ss_cold. The pull-ups of bm2, bm1, bm0 and the extra unit were standard-vt PMOS with VREF of gate drive, and bm0 had reached 0.917 V 77 ns after its trial. The settling budget had been checked for the 16-unit plate alone, and the convert bench's eight inputs avoid the codes below a carry into bm0.
+     - serious
+     - Every MSB-side pull-up and the bl4 pull-up are lvt, sized by weight, and the pull-downs of bm3, bm2 and bm1 are doubled against the recovery of the top plate after the first trial (doc/notes/driver-plate-settling.md).
+     - drivers bench, row driver_settling (every plate, rising and falling, within 0.25 LSB of its weight 60 ns after its trial); carries bench, rows carry_dnl (codes 32 and 512 within 0.15 LSB of 1 LSB wide) and carry_model_diff (transition levels within 0.1 LSB of the model's); all at every corner and in the crossings record
+   * - 25
+     - When PD rises, d reaches the gate of each MSB pull-down three inverters before en turns it off, so that gate pulses high and bm4 falls by 70 to 84 mV before its driver turns off. The same pulse occurs at every launch, where d is cleared and en falls at one edge.
+     - low
+     - None yet. The top plate stays above 0.51 V at the PD edge and the plates are released to VIN at a launch. An enable path that turns the pull-downs off one gate after d at most would remove it.
+     - modes bench, pd_bm4_drop_mv at every corner, a figure that no row holds
 
 Checks that held: the transfer function and the ideal code, the 13-cycle sequence, the sampling and DAC time constants with the source impedances, kT/C, and the CPU time of the longest run.
 
