@@ -3,18 +3,14 @@ sar_adc offset: first decision of the comparator on its real input load
 
 .param tclk={1/6.5e6}
 .param tr=1.5u
-.param tramp={tr+6.5*tclk}
-.param tfine={tramp+34*tclk}
+.param decisions=10
 .param span=6.4m
-.param fine=0.32m
 .csparam tclk={tclk}
 .csparam tr={tr}
-.csparam tramp={tramp}
-.csparam tfine={tfine}
+.csparam decisions={decisions}
 .csparam span={span}
-.csparam fine={fine}
 .csparam vhalf={vdd/2}
-.csparam tstop={tfine+32.5*tclk}
+.csparam tstop={tr+(decisions+3.5)*tclk}
 
 * supplies and references, vin at mid scale
 vdd VDD 0 {vdd}
@@ -23,24 +19,20 @@ rref vref_src VREF 200
 vin vin_src 0 {vref/2}
 rin vin_src VIN 1k
 
-* vcm stays put through sampling and the alpha step, then ramps by +-span over 32 decisions
-* and by +-fine over 32 more about the coarse flip, which the control section puts into vshift
+* vcm moves only by the shift that the control section sets between decisions
 vcm vcm_base 0 {vcm}
-vcoarse vcm_coarse vcm_base pwl(0 0 {tramp-tclk} 0 {tramp} {-span} {tramp+32*tclk} {span}
-+ {tramp+32.5*tclk} {span} {tramp+32.5*tclk+1n} 0)
-vshift vcm_shift vcm_coarse dc 0
-vfine vcm_src vcm_shift pwl(0 0 {tfine-tclk} 0 {tfine} {-fine} {tfine+32*tclk} {fine})
+vshift vcm_src vcm_base dc 0
 rcm vcm_src VCM 1k
 
 * control as the sequencer drives it, through kit buffers
-* sampling until tr, trial at tr + tclk/2, decisions from tr + tclk
-* bm0 steps up and back for alpha, between the 2nd and 4th clocks
+* sampling until tr, trial at tr + tclk/2, decisions from tr + tclk as in a conversion,
+* then bm0 steps up for alpha once the search is over
 vpd pd_l 0 0
 vsmp smp_l 0 pwl(0 {vdd} {tr+tclk/2} {vdd} {tr+tclk/2+0.1n} 0)
 vrst rst_l 0 pwl(0 {vdd} {tr} {vdd} {tr+0.1n} 0)
 ven en_l 0 pwl(0 0 {tr+tclk/2} 0 {tr+tclk/2+0.1n} {vdd})
 vd10 d10_l 0 pwl(0 0 {tr+tclk/2} 0 {tr+tclk/2+0.1n} {vdd})
-vd6 d6_l 0 pwl(0 0 {tr+2.5*tclk} 0 {tr+2.5*tclk+0.1n} {vdd} {tr+4.5*tclk} {vdd} {tr+4.5*tclk+0.1n} 0)
+vd6 d6_l 0 pwl(0 0 {tr+(decisions+1.5)*tclk} 0 {tr+(decisions+1.5)*tclk+0.1n} {vdd})
 vlclk lclk_l 0 pulse(0 {vdd} {tr+tclk} 0.1n 0.1n {tclk/2} {tclk})
 vzero zero 0 0
 
@@ -72,9 +64,48 @@ cw_compb comp_b 0 10f
 .control
 set num_threads=1
 save v(top) v(VCM) v(bm0) v(comp) v(latch_clk)
-let tcoarse = tramp + 32.1*tclk
-stop when time > $&tcoarse
-tran 0.5n $&tstop
+
+* binary search of the vcm shift at which the decision flips, one decision a clock cycle
+* from the first one on, as in a conversion. The top plate floats from tr on and leaks
+* by about 20 uV/us at ff_hot, so a search that ran for microseconds longer than a
+* conversion would read that drift as offset.
+let shift = 0
+let step = span/2
+let low = -2*span
+let high = 2*span
+let zeros = 0
+let ones = 0
+let k = 0
+repeat $&decisions
+  let tread = tr + (k + 1.4)*tclk
+  let tnext = tr + (k + 1.5)*tclk
+  delete all
+  stop when time > $&tnext
+  if k = 0
+    tran 0.2n $&tstop
+  else
+    resume
+  end
+  meas tran q find v(comp) at=$&tread
+  if q gt vhalf
+    let ones = ones + 1
+    if shift lt high
+      let high = shift
+    end
+    let shift = shift - step
+  else
+    let zeros = zeros + 1
+    if shift gt low
+      let low = shift
+    end
+    let shift = shift + step
+  end
+  let step = step/2
+  alter vshift dc = $&shift
+  let k = k + 1
+end
+delete all
+resume
 
 * top reset injection, with the plates still until the sampling gates open half a cycle later
 let tshut = tr - 5n
@@ -86,80 +117,23 @@ meas tran vcm_open find v(VCM) at=$&topen
 let injection = 1000*((top_open - vcm_open) - (top_shut - vcm_shut))
 
 * alpha from the one-unit step of bm0
-let tbefore = tr + 2.4*tclk
-let tafter = tr + 4.4*tclk
+let tbefore = tr + (decisions + 1.4)*tclk
+let tafter = tr + (decisions + 3.4)*tclk
 meas tran top0 find v(top) at=$&tbefore
 meas tran top1 find v(top) at=$&tafter
 meas tran plate0 find v(bm0) at=$&tbefore
 meas tran plate1 find v(bm0) at=$&tafter
 let alpha = 32*(top1 - top0)/(plate1 - plate0)
 
-* first 0 to 1 decision along the coarse ramp
-let step = 2*span/32
-let flips = 0
-let lastzero = -1
-let firstone = -1
-let previous = 0
-let k = 0
-repeat 32
-  let tdecide = tramp + (k + 0.5)*tclk + 0.4*tclk
-  meas tran q find v(comp) at=$&tdecide
-  let bit = q gt vhalf
-  if bit ne previous
-    let flips = flips + 1
-  end
-  if bit = 0
-    let lastzero = k
-  end
-  if (bit = 1) and (firstone < 0)
-    let firstone = k
-  end
-  let previous = bit
-  let k = k + 1
-end
-echo "coarse: flips $&flips, last 0 at $&lastzero, first 1 at $&firstone"
-let coarse_inside = (flips eq 1) and (lastzero ge 0)
-let shift = 0
-if coarse_inside
-  let shift = -span + step*(lastzero + firstone + 1)/2
-end
-
-* fine ramp about the coarse flip
-* near the flip the previous decision moves the next by a few tens of uV, so 0 and 1 may
-* alternate over a step or two; the flip is the middle of that band
-delete all
-alter vshift dc = $&shift
-resume
-
-let fstep = 2*fine/32
-let first = -1
-let lastzero = -1
-let firstone = -1
-let k = 0
-repeat 32
-  let tdecide = tfine + (k + 0.5)*tclk + 0.4*tclk
-  meas tran q find v(comp) at=$&tdecide
-  let bit = q gt vhalf
-  if k = 0
-    let first = bit
-  end
-  if bit = 0
-    let lastzero = k
-  end
-  if (bit = 1) and (firstone < 0)
-    let firstone = k
-  end
-  let last = bit
-  let k = k + 1
-end
-let band = lastzero - firstone + 1
-let band_uv = 1e6*fstep*band
-
-echo "alpha $&alpha, first $&first, last $&last, last 0 at $&lastzero, first 1 at $&firstone"
-let inside = coarse_inside and (first = 0) and (last = 1) and (band ge 0) and (band le 3)
+* the flip lies between the highest shift that gave 0 and the lowest that gave 1. The
+* previous decision can move the next by a few tens of uV, so the two may cross; the
+* middle still holds, and the band says by how much
+let band_uv = 1e6*(high - low)
+echo "alpha $&alpha, $&zeros decisions 0 up to $&low V, $&ones decisions 1 down to $&high V"
+let inside = (zeros gt 0) and (ones gt 0) and (abs(band_uv) le 100)
 if inside
   if alpha > 0.3
-    let rflip = shift - fine + fstep*(lastzero + firstone + 1)/2
+    let rflip = (low + high)/2
     let offset = 1000*rflip/alpha
     let offset_comparator = 1000*rflip
     let injection_vin = injection/alpha
@@ -172,7 +146,7 @@ if inside
     echo "offset: alpha step not seen"
   end
 else
-  echo "offset: the fine ramp did not cross the flip once, within three steps"
+  echo "offset: the search found no flip within +-span, or decisions 0 and 1 crossed by more than 100 uV"
 end
 .endc
 .end

@@ -80,7 +80,10 @@ let gain = (out1 - out0)/step
 echo "gain = $&gain"
 
 * time constant from the 90 % to 99 % part of the output step
-let settled = (output - out0)/(out1 - out0)
+* the output is held against gain times the input of the moment, because the floating top
+* plate leaks by up to 20 uV/us at 125 C, and against the level 300 ns on that drift alone
+* added about 1 ns to the time constant at the hot corners
+let settled = 1 - (gain*(input - in0) - (output - out0))/(out1 - out0)
 let t90 = -1
 let t99 = -1
 meas tran t90 when settled=0.9 rise=1 from=$&tstep

@@ -124,7 +124,7 @@ def array_parameters(env):
 def offset_parameters(env):
     text = run_deck("offset", "benches/offset.sp", env)
     offset_mv = figure(text, "input_offset_mv", "offset")
-    found = re.findall(rf"^alpha ({NUMBER}), first", text, re.M)
+    found = re.findall(rf"^alpha ({NUMBER}), ", text, re.M)
     if len(found) != 1:
         raise BenchError("offset: the alpha line is missing")
     return offset_mv, float(found[0])

@@ -42,7 +42,7 @@ sar_adc is a 10-bit, 500 kS/s successive-approximation ADC hard macro in SKY130 
 
 ## Operation
 
-A conversion begins at the rising CLK edge at which START is seen high, and takes 13 cycles. The top plate is held at VCM and the MSB-side bottom plates track VIN for the first five half cycles. The top-plate reset opens at the falling edge of the third cycle, which sets the sampling instant, and the MSB trial is applied half a cycle later. From then on the latch decides at every falling CLK edge and the logic sets the next bit at every rising edge, five bits on the MSB sub-array and five on the LSB sub-array. The result is loaded into DOUT at the 13th rising edge, and DONE is high for that cycle. If START is still high at that edge, the next conversion begins at once, so START held high gives 500 kS/s at 6.5 MHz.
+A conversion begins at the rising CLK edge at which START is seen high, and takes 13 cycles. The top plate is held at VCM and the MSB-side bottom plates track VIN for the first five half cycles. The top-plate reset opens at the falling edge of the third cycle, which sets the sampling instant, and the MSB trial is applied half a cycle later. From then on the latch decides at every falling CLK edge and the logic sets the next bit at every rising edge, five bits on the MSB sub-array and five on the LSB sub-array. The result is loaded into DOUT at the 13th rising edge, and DONE is high for that cycle. If START is still high at that edge, the next conversion begins at once, so START held high gives 500 kS/s at 6.5 MHz. If START is low, the MSB-side plates keep the code until the next conversion, the LSB-side plates return to VSS, and both resets close, so the top plate settles at VCM with its plates still. The held code moves to VIN only when the next sampling begins.
 
 The ideal transfer function is code = floor(1024 VIN / VREF), so the first transition lies at 1 LSB (1.17 mV) and the last at 1023 LSB.
 
@@ -67,7 +67,7 @@ Half cycle 0 is the rising CLK edge at which START is seen high. CLK period T is
 
 ### Power-down and wake-up
 
-PD high turns off the bias, preamplifier and latch, holds the logic in reset with DONE and DOUT low, opens the sampling gates, holds every bottom plate at VSS and resets the top plate to VCM. The logic resets at once when PD rises, and DOUT is cleared. After PD falls, the bias starts through its start-up circuit and the reset synchroniser releases the logic on the second rising CLK edge. A conversion may start 1 us after PD falls. CLK may stop while PD is high. PD must be high while VDD ramps up.
+PD high turns off the bias, preamplifier and latch, holds the logic in reset with DONE and DOUT low, opens the sampling gates and resets the top plate to VCM. The LSB-side drivers hold their plates at VSS, while the MSB-side drivers turn off and leave their plates floating with the charge they held, so that no plate falls while the top reset closes. Those plates meet VIN again at the first sampling after PD. The logic resets at once when PD rises, and DOUT is cleared. After PD falls, the bias starts through its start-up circuit and the reset synchroniser releases the logic on the second rising CLK edge. A conversion may start 1 us after PD falls. CLK may stop while PD is high. PD must be high while VDD ramps up.
 
 ## Electrical characteristics
 
