@@ -43,8 +43,25 @@ module sar_adc_model_bench;
         code = dout;
     endtask
 
+    // narrows below and above to the transition into target and records its middle
+    task automatic bisect(input int record, input int target, inout real below, inout real above,
+                          input real width, input real lsb);
+        real middle;
+        int code;
+
+        while (above - below > width) begin
+            middle = (below + above) / 2.0;
+            convert(middle, code);
+            if (code >= target)
+                above = middle;
+            else
+                below = middle;
+        end
+        $fdisplay(record, "transition %0d %.7f", target, (below + above) / 2.0 / lsb);
+    endtask
+
     task automatic find_transitions(input int record, input real vref, input real resolution);
-        real lsb, below, above, step, middle;
+        real lsb, below, above, step;
         int code;
 
         lsb = vref / 1024.0;
@@ -68,22 +85,14 @@ module sar_adc_model_bench;
                 if (above > 1.1 * vref) $fatal(1, "bench: code %0d never reached", target);
             end
 
-            while (above - below > resolution * lsb) begin
-                middle = (below + above) / 2.0;
-                convert(middle, code);
-                if (code >= target)
-                    above = middle;
-                else
-                    below = middle;
-            end
-            $fdisplay(record, "transition %0d %.7f", target, (below + above) / 2.0 / lsb);
+            bisect(record, target, below, above, resolution * lsb, lsb);
         end
     endtask
 
     // each code is bisected over the whole input range on its own, so the codes may come in any order
     task automatic find_levels(input int record, input real vref, input real resolution, input string codes);
         int file, target, code, count;
-        real lsb, below, above, middle;
+        real lsb, below, above;
 
         lsb = vref / 1024.0;
         file = $fopen(codes, "r");
@@ -98,15 +107,7 @@ module sar_adc_model_bench;
             if (code >= target) $fatal(1, "bench: code %0d at %f V, not under %0d", code, below, target);
             convert(above, code);
             if (code < target) $fatal(1, "bench: code %0d at %f V, not %0d or more", code, above, target);
-            while (above - below > resolution * lsb) begin
-                middle = (below + above) / 2.0;
-                convert(middle, code);
-                if (code >= target)
-                    above = middle;
-                else
-                    below = middle;
-            end
-            $fdisplay(record, "transition %0d %.7f", target, (below + above) / 2.0 / lsb);
+            bisect(record, target, below, above, resolution * lsb, lsb);
             count++;
         end
         if (!$feof(file)) $fatal(1, "bench: cannot read code %0d of %s", count + 1, codes);
