@@ -280,8 +280,10 @@ def check_results(record, run):
             figures = record.results[(bench, name)]
             if not figures:
                 continue
-            if not (run / "sim" / "spec" / bench / name / "run.log").is_file():
-                record.failures.append(f"{bench} at {name} has no run.log")
+            # a deck leaves run.log, a command bench command.log
+            folder = run / "sim" / "spec" / bench / name
+            if not ((folder / "run.log").is_file() or (folder / "command.log").is_file()):
+                record.failures.append(f"{bench} at {name} has no run.log or command.log")
             for figure in FIGURES.get(bench, []):
                 value = figures.get(figure, "not printed")
                 if value is None:

@@ -174,3 +174,20 @@ def test_unknown_bench_stops_the_record(tmp_path):
 def test_corner_list(capsys):
     assert crossings.main(["--config", str(CONFIG), "--list-corners"]) == 0
     assert capsys.readouterr().out == "slow_hot,fast_cold\n"
+
+
+def test_log_of_a_command_bench_counts_and_none_fails(tmp_path):
+    run = tmp_path / "known"
+    shutil.copytree(CASES / "known", run)
+    for line in (run / "sim.log").read_text().splitlines():
+        words = line.split(" ")
+        if len(words) > 2 and words[0] in BENCHES and words[1].endswith(":"):
+            folder = run / "sim" / "spec" / words[0] / words[1][:-1]
+            folder.mkdir(parents=True, exist_ok=True)
+            if words[0] == "convert" and words[1] == "slow_hot:":
+                (folder / "command.log").write_text("")
+            elif not (words[0] == "bias" and words[1] == "fast_cold:"):
+                (folder / "run.log").write_text("")
+    record, _ = crossings.build_record(CONFIG, run, BENCHES)
+
+    assert record.failures == ["bias at fast_cold has no run.log or command.log"]
