@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the specification and the plan. Each finding below was shown with a failing case, and the plan was changed to close it. Rows 11 and 12 were found in the review of the first circuit, and rows 13 to 17 by one more reviewer, who saw the specification and the revised plan and worked by reading and hand calculation. Row 18 is a change made to the plan after the circuit was built, and row 19 came from its review by one more reviewer, who saw only the specification, the plan and the change and worked by hand. Rows 20 to 24 came from the review of the converter once every row of the specification was met, which ran conversions ending with START low, PD at several phases, over-range inputs and transition sweeps at the carries on transistors outside CI, and row 25 was met while mending row 20. The last column names the bench or run that covers the case now, or says why none does yet.
+The plan was reviewed before design work by reviewers who saw only the specification and the plan. Each finding below was shown with a failing case, and the plan was changed to close it. Rows 11 and 12 were found in the review of the first circuit, and rows 13 to 17 by one more reviewer, who saw the specification and the revised plan and worked by reading and hand calculation. Row 18 is a change made to the plan after the circuit was built, and row 19 came from its review by one more reviewer, who saw only the specification, the plan and the change and worked by hand. Rows 20 to 24 came from the review of the converter once every row of the specification was met, which ran conversions ending with START low, PD at several phases, over-range inputs and transition sweeps at the carries on transistors outside CI, and rows 25 and 26 were met while mending rows 20 and 23. The last column names the bench or run that covers the case now, or says why none does yet.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +117,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
    * - 21
      - The offset deck ramped VCM in 0.2 mV steps at the comparator, so the model's offset was a whole step (-0.4000 mV at tt and ss_cold), uncertain by 0.085 LSB at VIN, while the -0.41 LSB systematic offset left every mid-code convert input 0.09 LSB from a transition. The agreement read 1 LSB at tt (codes 703 and 767) and ss_cold (703 and 127).
      - moderate
-     - A coarse ramp in 0.4 mV steps, then a fine one in 20 uV steps about its flip, in one transient of the same length. The agreement bench prints each input's distance from the model's nearest transition (doc/notes/offset-resolution.md).
+     - The flip is found by a binary search of VCM over ten decisions from the first one on, to 6 uV at the comparator (row 26 gives the reason for the search over a ramp). The agreement bench prints each input's distance from the model's nearest transition (doc/notes/offset-resolution.md).
      - offset bench (offset_systematic, offset_mismatch, and the model's offset at every corner); agreement bench (model_agreement)
    * - 22
      - Sampling 1.25 V (over range) after a code-0 conversion takes the top plate to about 1.5 V at ss_cold, within 0.1 V of VDD, because the sampling gates move the plates before the top reset conducts fully.
@@ -139,6 +139,12 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - low
      - None yet. The top plate stays above 0.51 V at the PD edge and the plates are released to VIN at a launch. An enable path that turns the pull-downs off one gate after d at most would remove it.
      - modes bench, pd_bm4_drop_mv at every corner, a figure that no row holds
+
+   * - 26
+     - With the reset dummies in place, the carries bench put every transition level at ff_hot 0.175 LSB above the model's, and the hot crossings 0.125 to 0.175 LSB above. The floating top plate leaks at 125 C (0.157 mV against VCM 8 us after the reset opens at ff_hot, about twice as much as without the dummies), and the offset deck's ramps put the flip 5 to 8 us after the sampling instant, where a conversion decides within 1.8 us, so the deck read the drift as offset. The preamplifier testbench, with its input floating, counted the same drift as settling, about 1 ns at the 125 C crossings.
+     - moderate
+     - The offset deck searches from the first decision on, as a conversion decides. The preamplifier testbench holds its output against the gain times the input of the moment (doc/notes/offset-leakage-drift.md).
+     - carries bench, row carry_model_diff at every corner and in the crossings record (0.026 LSB at worst); preamplifier testbench in the crossings record
 
 Checks that held: the transfer function and the ideal code, the 13-cycle sequence, the sampling and DAC time constants with the source impedances, kT/C, and the CPU time of the longest run.
 

@@ -18,9 +18,9 @@ sar_adc is a 10-bit, 500 kS/s successive-approximation ADC hard macro in SKY130 
 
 | Block | Contents |
 |---|---|
-| sar_sample | lvt transmission gate from VIN to each MSB-side bottom plate, NMOS resets of the top plate and of node x to VCM |
+| sar_sample | lvt transmission gate from VIN to each MSB-side bottom plate, NMOS resets of the top plate and of node x to VCM, each with a half-size dummy on the complement of its gate |
 | sar_cdac | MSB sub-array of 16, 8, 4, 2, 1 and one extra unit, LSB sub-array of 16, 8, 4, 2, 1 units, bridge capacitor, ring of dummy units; units are 8 x 8 um cap_mim_m3_1 |
-| sar_driver | one inverter from VREF to VSS on each of the 11 bottom plates |
+| sar_driver | one inverter from VREF to VSS on each of the 11 bottom plates, lvt pull-ups sized by weight |
 | sar_preamp | lvt PMOS differential pair with res_high_po loads, tail mirrored from sar_bias |
 | sar_latch | clocked regenerative latch with an SR latch on its outputs |
 | sar_bias | constant-gm bias with start-up circuit, off with PD |
@@ -80,28 +80,35 @@ The source column says where each figure comes from. "Extracted array" means a t
 | Resolution | | 10 | | bit | | |
 | Conversion rate | | 500 | | kS/s | | |
 | Input range | 0 | | VREF | V | | |
-| DNL | -0.032 | -0.006 to +0.013 | +0.057 | LSB | model | A |
-| INL (end-point line) | | 0.012 | 0.054 | LSB | model | A |
+| DNL | -0.025 | -0.006 to +0.025 | +0.074 | LSB | model | A |
+| INL (end-point line) | | 0.024 | 0.072 | LSB | model | A |
 | Missing codes | | 0 | 0 | | model | A |
-| Largest DNL magnitude over 200 MIM mismatch samples at tt | | | 0.384 | LSB | model | C |
-| SNDR, -0.5 dBFS at 49.9 kHz | 59.99 | 60.48 | 60.81 | dB | model | A |
-| ENOB | 9.67 | 9.75 | 9.81 | bit | model, from SNDR | A |
-| Code error at eight DC inputs | 0 | 0 to 1 | 1 | LSB | extracted array | A |
-| Model against transistors at eight DC inputs | 0 | 1 | 1 | LSB | both | A |
-| Offset at VIN, without mismatch | -0.75 | -0.48 | -0.47 | mV | extracted array | A |
-| Offset at VIN, 3 sigma of 30 mismatch samples | | 5.34 | | mV | extracted array | A |
-| Untrimmed offset, 3 sigma plus systematic | | 5.82 | | mV | extracted array | A |
-| Comparator noise at VIN, .noise estimate | 141 | 173 | 215 | uV rms | extracted array | A |
+| Largest DNL magnitude over 200 MIM mismatch samples at tt | | | 0.285 | LSB | model | C |
+| SNDR, -0.5 dBFS at 49.9 kHz | 59.88 | 60.40 | 60.76 | dB | model | A |
+| ENOB | 9.65 | 9.74 | 9.80 | bit | model, from SNDR | A |
+| Code error at eight DC inputs | 0 | 0 | 0 | LSB | extracted array | A |
+| Width error of codes 32 and 512, from transition levels on transistors | | 0.049 | 0.053 | LSB | extracted array | A |
+| Transition levels at codes 32, 33, 512 and 513, transistors against model | | 0.025 | 0.026 | LSB | both | A |
+| Model against transistors at eight DC inputs | 0 | 0 | 0 | LSB | both | A |
+| Offset at VIN, without mismatch | 0.007 | 0.113 | 0.257 | mV | extracted array | A |
+| Step of the top plate as its reset opens, at VIN | | 0.001 | | mV | extracted array | A |
+| Offset at VIN, mean and 3 sigma of 30 mismatch samples | -4.05 | 0.88 | 5.80 | mV | extracted array | A |
+| Untrimmed offset, 3 sigma plus systematic | | 5.92 | | mV | extracted array | A |
+| Comparator noise at VIN, .noise estimate | 141 | 173 | 216 | uV rms | extracted array | A |
 | kT/C noise at VIN | 27.4 | 33.4 | 41.7 | uV rms | extracted array | A |
 | Sampling capacitance | 3.93 | 4.49 | 5.09 | pF | extracted array | A |
-| Active power from VDD and VREF | | 74.9 | | uW | extracted array | A |
+| Active power from VDD and VREF | | 74.95 | | uW | extracted array | A |
 | of which from VREF | | 5.4 | | uW | extracted array | A |
-| Control logic power, routed | | 17.7 | | uW | routed logic, tt Liberty | B |
-| Power-down current, VDD, VREF and VCM | 0.006 | 0.006 | 0.837 | uA | extracted array, routed logic | A |
-| Conversion started 1 us after PD falls, code error | 0 | | 1 | LSB | extracted array | A |
+| Control logic power, routed | | 19.8 | | uW | routed logic, tt Liberty | B |
+| Power-down current, VDD, VREF and VCM | 0.008 | 0.008 | 1.88 | uA | extracted array, routed logic | A |
+| Conversion started 1 us after PD falls, code error | 0 | 0 | 0 | LSB | extracted array | A |
 | Bias current after a 1 ms supply ramp, over its operating point | 1.000 | 1.000 | 1.000 | | schematic | A |
-| Top plate from the first START on | 0.085 | | 1.381 | V | extracted array | A |
-| Node x from the first START on | 0.457 | | 1.796 | V | extracted array | A |
+| Settling of any bottom plate 60 ns after its trial, at the top plate | | 0.019 | 0.131 | LSB | extracted array | A |
+| Top plate from the first START on, back to back | 0.085 | | 1.378 | V | extracted array | A |
+| Top plate from the first START on, single-shot and through PD | 0.081 | | 1.445 | V | extracted array | A |
+| Top plate at an over-range sampling of 1.25 V after code 0 | | 1.254 | 1.490 | V | extracted array | A |
+| Node x from the first START on, back to back | 0.451 | | 1.831 | V | extracted array | A |
+| Node x from the first START on, single-shot and through PD | 0.396 | | 1.816 | V | extracted array | A |
 
 Runs:
 
@@ -109,11 +116,11 @@ Runs:
 - B: the flow bench on the routed and extracted logic (`make flow`, `doc/flow.md`), with continuous conversions.
 - C: `make model-mc`, record in `doc/model_mc.md`.
 
-The transition levels behind DNL and INL are found by bisection in the model with its noise off, so they carry the mismatch-free weights of the extracted array at each corner. The mismatch of the MIM units is in run C only. Comparator noise is an estimate from .noise of the preamplifier at its balanced operating point, because ngspice has no periodic noise analysis, and is referred to VIN through alpha, the sampling capacitance over the whole top-plate capacitance (0.80 to 0.84). The offset of about -0.4 LSB puts every mid-code input within about 0.1 LSB of a transition, which is why the code error and the model agreement read 1 LSB at some corners.
+The transition levels behind DNL and INL are found by bisection in the model with its noise off, so they carry the mismatch-free weights of the extracted array at each corner. The mismatch of the MIM units is in run C only. Comparator noise is an estimate from .noise of the preamplifier at its balanced operating point, because ngspice has no periodic noise analysis, and is referred to VIN through alpha, the sampling capacitance over the whole top-plate capacitance (0.80 to 0.84). The offset is found by a binary search of VCM from the first decision on, as in a conversion, to 6 uV at the comparator. With the reset dummies of sar_sample the systematic offset is under 0.26 mV at VIN at every corner, and the eight mid-code inputs lie 0.28 to 0.50 LSB above the model's transitions, so every code is exact at every corner. The back-to-back range of the top plate comes from the convert bench, and the single-shot range from the modes bench, which ends conversions at codes 1023 and 0 with START low, raises PD in a conversion with most plates at VREF and converts 1 us after PD falls. The over-range figure of the modes bench is outside the input range and no row holds it.
 
 ### Across the wider corners
 
-The conversion and the top-plate range were also run, outside CI, at seven crossings of process, supply and temperature (`make crossings`, record in `doc/crossings.md`): ss at 1.62 V and 125 C, ff at 1.62 V and 125 C, sf and fs at 1.62 V and both ends of temperature, and ff at 1.98 V and 125 C with high poly resistance. The code error stays within 1 LSB at every one, the top plate between 0.092 and 1.386 V, and node x between 0.457 and 1.806 V.
+The convert, modes, drivers and carries benches were also run, outside CI, at seven crossings of process, supply and temperature (`make crossings`, record in `doc/crossings.md`): ss at 1.62 V and 125 C, ff at 1.62 V and 125 C, sf and fs at 1.62 V and both ends of temperature, and ff at 1.98 V and 125 C with high poly resistance. Every code is exact at every one. The top plate stays between 0.093 and 1.382 V back to back and between 0.089 and 1.447 V single-shot and through PD, and node x between 0.395 and 1.846 V. Every bottom plate settles within 0.198 LSB in 60 ns (fs, 1.62 V, 125 C), codes 32 and 512 are within 0.052 LSB of 1 LSB wide, and their transition levels within 0.026 LSB of the model's.
 
 ### Control logic
 
@@ -121,10 +128,10 @@ sar_ctrl is placed and routed by the kit's stock OpenROAD flow for sky130_fd_sc_
 
 | Parameter | Slow (ss, 1.60 V, 100 C) | Fast (ff, 1.95 V, -40 C) | Unit |
 |---|---|---|---|
-| Setup slack at 6.5 MHz | 28.467 | 29.991 | ns |
-| Hold slack | 0.537 | 0.210 | ns |
+| Setup slack at 6.5 MHz | 28.470 | 29.989 | ns |
+| Hold slack | 0.528 | 0.210 | ns |
 | Routing violations | 0 | | |
-| Block | 63.5 x 63.5 um, 32 flip-flops, 197 cells | | |
+| Block | 63.5 x 63.5 um, 33 flip-flops, 220 cells | | |
 
 The kit's Liberty for sky130_fd_sc_hd has no 125 C corner, so the slow timing corner is at 100 C.
 

@@ -25,7 +25,7 @@ Every parameter is taken at the corner of the run from simulations on the extrac
 | `temp_c`, `vref`, `vcm` | C, V | the corner |
 | `seed` | | the sample's seed, 1 without mismatch |
 
-The offset deck finds the VCM step at which the first decision flips and refers it to VIN through its own alpha, so the product of the two is the offset at the comparator input, charge injection of the top reset included. Its ramp moves in 0.2 mV steps, so the offset is known to 0.1 mV at the comparator (0.1 LSB at VIN).
+The offset deck finds the VCM shift at which the decision flips and refers it to VIN through its own alpha, so the product of the two is the offset at the comparator input, with whatever the top reset leaves on the top plate. It searches the shift by bisection over ten decisions from the first one on, as a conversion decides, so the offset is known to 6 uV at the comparator, and the leakage of the floating top plate at 125 C (about 20 uV/us at ff_hot) enters as it does in a conversion.
 
 The sampled noise is set by the top reset. It leaves a charge noise of kT C_top on the top plate, and C_top is the sampling capacitance over alpha, so at VIN the noise equals that of kT/C on alpha times the sampling capacitance (33.4 uV at tt in the model bench). The reset of x adds far less, because the bridge divides it by about 32, and it is left out.
 
@@ -45,29 +45,27 @@ The command bench `agreement` runs the convert deck (transistors, extracted arra
 
 ## Results
 
-The figures come from the command benches of `signoff/sar_adc.toml`, run with `signoff sim` at one corner each, except the agreement at ff_hot, which comes from the clean run of `signoff run --only faults`. The bit weights, alpha and sampling capacitance come from the extracted array, and the offset and noise from schematic comparator blocks on the extracted array.
+The figures come from the command benches of `signoff/sar_adc.toml` in the CI run of `make check`. The bit weights, alpha and sampling capacitance come from the extracted array, and the offset and noise from schematic comparator blocks on the extracted array.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| dnl_max_lsb | 0.0127 | 0.0063 | 0.0566 | 0.5 |
-| dnl_min_lsb | -0.0057 | -0.0321 | -0.0079 | -0.5 |
+| dnl_max_lsb | 0.0251 | 0.0058 | 0.0742 | 0.5 |
+| dnl_min_lsb | -0.0064 | -0.0246 | -0.0085 | -0.5 |
 | missing_codes | 0 | 0 | 0 | 0 |
-| inl_max_lsb | 0.0119 | 0.0303 | 0.0536 | |
-| sndr_db | 60.48 | 60.81 | 59.99 | 55 (58 at tt, stretch) |
-| max_diff_lsb (agreement) | 1 | 1 | 0 | 1 |
+| inl_max_lsb | 0.0235 | 0.0199 | 0.0715 | |
+| sndr_db | 60.40 | 60.76 | 59.88 | 55 (58 at tt, stretch) |
+| max_diff_lsb (agreement) | 0 | 0 | 0 | 1 |
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| alpha | 0.8276 | 0.8446 | 0.8047 |
+| alpha | 0.8268 | 0.8438 | 0.8039 |
 | sampling capacitance | 4.488 pF | 5.088 pF | 3.933 pF |
-| offset at VIN | -0.483 mV | -0.474 mV | -0.746 mV |
-| comparator noise at VIN | 173 uV | 141 uV | 215 uV |
+| offset at VIN | 0.113 mV | 0.007 mV | 0.257 mV |
+| comparator noise at VIN | 173 uV | 141 uV | 216 uV |
 | kT/C noise at VIN | 33.4 uV | 27.4 uV | 41.7 uV |
 
-The model bench takes about 45 s at each corner, of which the offset deck takes most, the transition search about 6 s and the sine about 1.5 s. The agreement bench takes about 2 min at each corner.
-
-The offset of about -0.4 LSB at VIN puts every mid-code input about 0.1 LSB below the model's next transition, which is close to the offset deck's resolution of +-0.1 LSB at VIN. A difference of one code is therefore expected wherever the transistors sit 0.1 LSB lower. At tt the eighth input (code 767.5) converts to 768 on transistors and to 767 in the model, whose transition to 768 lies at 767.59 LSB. At ss_cold the transistors give one code more than the model at codes 703 and 127, whose five LSB bits are all ones, and agree at the other six inputs. At ff_hot the offset of -0.64 LSB moves every input above its next transition, and both give the ideal code plus one at all eight inputs.
+The agreement bench prints each input's distance from the model's nearest transition. The eight mid-code inputs lie 0.40 to 0.43 LSB above it at tt, 0.47 to 0.50 LSB at ss_cold and 0.28 to 0.36 LSB at ff_hot, so a difference of one code would need a difference of that size between model and transistors. The carries bench (`scripts/carries_bench.py`) measures that difference directly: it runs the model with the same parameters for the transition levels into and out of codes 32 and 512, writes them into the carries deck as the starting points of a servo on the input of the converter on transistors, and prints both sets of levels. In the CI run they agree within 0.026 LSB at every corner, which is the servo's resolution.
 
 ## Monte Carlo over the MIM mismatch
 
-`make model-mc` runs the weights deck through `signoff sim` with 200 fixed-seed mismatch samples at tt, so the kit's MIM mismatch is the one sign-off loads, and runs the model's static DNL on each sample's weights. It is not part of CI and takes about 11 min on two cores (3 min of weights decks, 8 min of transition searches). Its record, Model DNL over the MIM mismatch, is written by `scripts/model_mc.py` and lists the yield against +-0.5 LSB with no missing code, the worst sample and every failing sample. All 200 samples pass. The worst (sample 29) reaches +0.384 LSB at the MSB transition (code 511), and the worst major-carry DNL of the weights deck has a sigma of 0.112 LSB over the samples.
+`make model-mc` runs the weights deck through `signoff sim` with 200 fixed-seed mismatch samples at tt, so the kit's MIM mismatch is the one sign-off loads, and runs the model's static DNL on each sample's weights. It is not part of CI and takes about 11 min on two cores (3 min of weights decks, 8 min of transition searches). Its record, Model DNL over the MIM mismatch, is written by `scripts/model_mc.py` and lists the yield against +-0.5 LSB with no missing code, the worst sample and every failing sample. All 200 samples pass. The worst (sample 93) reaches +0.285 LSB at the MSB transition (code 511), and the worst major-carry DNL of the weights deck has a sigma of 0.111 LSB over the samples.

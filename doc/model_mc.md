@@ -11,10 +11,10 @@ The weights bench of the extracted array (signoff/sar_cdac.toml) was run through
 | Samples | 200 |
 | Passing samples | 200 (100.0%) |
 | Samples with a missing code | 0 |
-| Largest DNL, mean and sigma | 0.075 LSB, 0.054 LSB |
-| Smallest DNL, mean and sigma | -0.065 LSB, 0.046 LSB |
-| Worst major-carry DNL of the weights bench (signed), mean and sigma | 0.010 LSB, 0.112 LSB |
-| Worst sample | 29: DNL +0.384 LSB at code 511, -0.019 LSB at code 991 |
+| Largest DNL, mean and sigma | 0.094 LSB, 0.050 LSB |
+| Smallest DNL, mean and sigma | -0.053 LSB, 0.051 LSB |
+| Worst major-carry DNL of the weights bench (signed), mean and sigma | 0.045 LSB, 0.111 LSB |
+| Worst sample | 93: DNL +0.285 LSB at code 511, -0.008 LSB at code 431 |
 
 ## Failing samples
 
