@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the specification and the plan. Each finding below was shown with a failing case, and the plan was changed to close it. Rows 11 and 12 were found in the review of the first circuit, and rows 13 to 17 by one more reviewer, who saw the specification and the revised plan and worked by reading and hand calculation. Row 18 is a change made to the plan after the circuit was built, and row 19 came from its review by one more reviewer, who saw only the specification, the plan and the change and worked by hand. Rows 20 to 24 came from the review of the converter once every row of the specification was met, which ran conversions ending with START low, PD at several phases, over-range inputs and transition sweeps at the carries on transistors outside CI, and rows 25 and 26 were met while mending rows 20 and 23. The last column names the bench or run that covers the case now, or says why none does yet.
+The plan was reviewed before design work by reviewers who saw only the specification and the plan. Each finding below was shown with a failing case, and the plan was changed to close it. Rows 11 and 12 were found in the review of the first circuit, and rows 13 to 17 by one more reviewer, who saw the specification and the revised plan and worked by reading and hand calculation. Row 18 is a change made to the plan after the circuit was built, and row 19 came from its review by one more reviewer, who saw only the specification, the plan and the change and worked by hand. Rows 20 to 24 came from the review of the converter once every row of the specification was met, which ran conversions ending with START low, PD at several phases, over-range inputs and transition sweeps at the carries on transistors outside CI, and rows 25 and 26 were met while mending rows 20 and 23. The mend of rows 20, 23 and 24 was then given, with the specification and the plan alone, to one more reviewer, who worked by hand and found rows 27 to 29. The last column names the bench or run that covers the case now, or says why none does yet.
 
 .. list-table::
    :header-rows: 1
@@ -146,6 +146,24 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - The offset deck searches from the first decision on, as a conversion decides. The preamplifier testbench holds its output against the gain times the input of the moment (doc/notes/offset-leakage-drift.md).
      - carries bench, row carry_model_diff at every corner and in the crossings record (0.026 LSB at worst); preamplifier testbench in the crossings record
 
+   * - 27
+     - The MSB trial code (d10) and the MSB-side enable (en) now come from separate registers at the edge of half cycle 6, where the plan applied the code one gate after the drivers turned on. If en reaches the drivers 0.3 ns before d10, the pull-down of bm4 conducts for 0.3 ns while the other 15 units fall, and bm4 drops about 90 mV by hand, against the 50 mV it may lose. en came from the smp register through a gate before the change, so the same race was there before it.
+     - moderate
+     - None yet. Loading d10..d6 with the MSB trial code at the launch, which en masks through sampling, would leave en alone to change at half cycle 6. The cosimulated logic switches every output at once, so no converter bench sees the routed logic's skew.
+     - convert bench bm4_dip_mv: 33 to 46 mV at the three corners and 36 to 44 mV at the crossings, with the logic's outputs switching together
+   * - 28
+     - PD raised early in a conversion lets the reset pull the top plate to VCM while the MSB-side plates float, so they follow it: with VIN = 0 the top falls from about 1.05 V, and the plates at VSS go to about -0.43 V by hand, which forward-biases the drains of their pull-downs.
+     - low
+     - None. The top plate itself stays between its start and VCM, the charge is a fraction of a picocoulomb, and the next sampling sets the plates again.
+     - modes bench, top_min_v and top_max_v; the bottom plates are not printed
+   * - 29
+     - The offset deck's binary search spans +-6.4 mV at the comparator and takes 1.4 us from its first decision to its last, over which the top plate leaks 28 uV at ff_hot. A trim that moved the flip beyond the span would leave the search on a limit.
+     - low
+     - None now. A search that never sees both decisions prints no offset, and the largest offset of the 30 mismatch samples is 4.8 mV at the comparator. The drift is that of a conversion, whose last decision falls 1.5 us after the sampling instant.
+     - offset bench, offset_mismatch and offset_systematic
+
 Checks that held: the transfer function and the ideal code, the 13-cycle sequence, the sampling and DAC time constants with the source impedances, kT/C, and the CPU time of the longest run.
 
 The review of row 18 also worked through the highest x (1.73 to 1.76 V by hand, under the 1.95 V drain rating), x at half cycle 0 with the VCM pin pulled down by the tracking current (0.33 V or more), PD rising mid-conversion at code 1023 (x at 0.16 V or more), leakage through the LSB trials, the settling of the x reset at ss_cold (about 8 ns against 385 ns) and the drain capacitance that the larger switch adds to x (0.015 LSB at the major carry), and each held. It left open whether x, floating near 1.76 V, could drift below VSS while the converter idles with START low. It cannot, because rst is high whenever no conversion runs, so x is held at VCM in idle.
+
+The review of rows 27 to 29 also worked through a launch from a held code (no deeper than the back-to-back case, about 0.47 V of dip by hand against 0.52 V measured), tracking from a held or floating plate (0.07 to 0.09 LSB left after 385 ns), a 0 decision with the doubled pull-downs, PD with the LSB plates falling while the MSB side floats (the top stays above 0.30 V by hand), the power-down current (1.88 uA against 5 uA), the dummy sizes (overlap 4.08 um against the switch's 4 um), the leakage over a conversion (0.035 LSB) and the x dummy's load on the LSB sub-array (about 0.02 LSB), and each held.
