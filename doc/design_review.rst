@@ -128,7 +128,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - When the top reset opened at half cycle 5, its charge stepped the top plate by -0.53 mV at tt (-0.35 mV at ss_cold, -0.76 mV at ff_hot) against VCM with the plates still, -0.64 mV at VIN at tt, more than the systematic offset. A background calibration, whose decision is taken with the reset closed, could not remove it. The same charge of the x switch is the term of row 19.
      - serious
      - A dummy NMOS on top (W = 2.04 um) and one on x (W = 1.02 um), source and drain on the node and gate on the complement of rst, sized by simulating the step. The step is now within 6 uV at every corner and crossing (doc/notes/sample-reset-injection.md). The disturbance of the calibration decision by the tracking current comes with the calibration and is not covered yet.
-     - offset bench, injection_mv and injection_vin_mv at every corner, and offset_systematic
+     - offset bench, injection_mv and injection_vin_mv in every run, and offset_systematic; injection deck (benches/injection.sp) at the three corners and seven crossings, outside CI
    * - 24
      - Mid-code inputs at sf, 1.62 V, -40 C: 24.5 to 31.5 LSB all converted to 32, 89.5 to 95.5 to 96 and 988.5 to 991.5 to 992, and code 32 was 1.3 LSB wide at ss_cold. The pull-ups of bm2, bm1, bm0 and the extra unit were standard-vt PMOS with VREF of gate drive, and bm0 had reached 0.917 V 77 ns after its trial. The settling budget had been checked for the 16-unit plate alone, and the convert bench's eight inputs avoid the codes below a carry into bm0.
      - serious

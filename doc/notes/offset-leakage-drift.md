@@ -4,7 +4,7 @@ Once the reset dummies were in sar_sample, the carries testbench put every trans
 
 ## Cause
 
-The top plate floats from the sampling instant on, and at 125 C the junctions on it leak to the substrate. With the reset opened and the plates still, the top plate fell against VCM by 0.041 mV 2 us after the reset opened and by 0.157 mV after 8 us at ff_hot (0.02 mV and 0.07 mV before the dummies, whose source and drain junctions both sit on top), and not at all at tt (a cut-down offset deck run under build/, schematic blocks and extracted array). A conversion takes its decisions within 1.8 us of the sampling instant, but the offset deck's ramps put the flip 5 to 8 us after it, so the deck read the drift as offset, about 0.16 mV at the comparator at ff_hot, and the model carried it into every transition. The preamplifier testbench leaves the top plate floating for 1.1 us and took its 90 % to 99 % time constant against the output 300 ns after the step, so the drift of the input over those 300 ns added to the time constant.
+The top plate floats from the sampling instant on, and at 125 C the junctions on it leak to the substrate. With the reset opened and the plates held at VIN, the top plate falls against VCM by 0.038 mV in the 2 us after the reset's step and by 0.157 mV in 8 us at ff_hot (0.018 mV and 0.075 mV with the dummies taken out of sar_sample, whose source and drain junctions both sit on top), by 0.13 to 0.16 mV in 8 us at the 125 C crossings, and by under 3 uV at tt and at the cold corners (injection deck, benches/injection.sp, schematic blocks and extracted array). A conversion takes its decisions within 1.8 us of the sampling instant, but the offset deck's ramps put the flip 5 to 8 us after it, so the deck read the drift as offset, about 0.16 mV at the comparator at ff_hot, and the model carried it into every transition. The preamplifier testbench leaves the top plate floating for 1.1 us and took its 90 % to 99 % time constant against the output 300 ns after the step, so the drift of the input over those 300 ns added to the time constant.
 
 ## Fix
 

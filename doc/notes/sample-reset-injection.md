@@ -4,7 +4,7 @@ When the top reset opened at half cycle 5, its channel and overlap charge steppe
 
 ## Fix
 
-sar_sample now has a dummy NMOS on top and one on x, each with source and drain on its node and its gate on rst_b, the complement of rst from a minimum inverter inside the cell. The charge of each switch splits between its node and the VCM node, and the VCM node also carries the gate of the preamplifier's input device, so the dummies were sized by simulating the step rather than set at half of the switch. The step of the top plate against VCM, with the offset deck's timing cut short after the reset opens, gave these figures (schematic blocks, extracted array):
+sar_sample now has a dummy NMOS on top and one on x, each with source and drain on its node and its gate on rst_b, the complement of rst from a minimum inverter inside the cell. The charge of each switch splits between its node and the VCM node, and the VCM node also carries the gate of the preamplifier's input device, so the dummies were sized by simulating the step rather than set at half of the switch. The step of the top plate against VCM 60 ns after the reset opens, with the plates held at VIN, gave these figures (schematic blocks, extracted array). The sweep was made with a cut-down copy of the offset deck and the widths edited in spice/sar_sample.spice; the injection deck (benches/injection.sp, `signoff sim corners/crossings.toml injection`) makes the first and last rows again.
 
 | Dummy on top, x | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -14,4 +14,4 @@ sar_sample now has a dummy NMOS on top and one on x, each with source and drain 
 | 2.2, 1.1 um | +0.044 mV | +0.028 mV | +0.061 mV |
 | 2.04, 1.04 um | +0.002 mV | +0.001 mV | 0.000 mV |
 
-With 2.04 um on top the step stays within 6 uV at every corner and at the seven crossings of corners/crossings.toml, and x steps by at most 10 uV. x uses 1.02 um, half of the top dummy as its switch is half of the top switch. The offset deck prints the step at the comparator (injection_mv) and at VIN (injection_vin_mv) at each corner.
+x uses 1.02 um, half of the top dummy as its switch is half of the top switch. With both, the injection deck gives a step of the top plate within 6 uV and of x within 10 uV at the three corners and the seven crossings of corners/crossings.toml (the deck without the dummies: -0.530, -0.351 and -0.758 mV on top at tt, ss_cold and ff_hot). The offset deck prints the step at the comparator (injection_mv) and at VIN (injection_vin_mv) in every run.
