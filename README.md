@@ -18,7 +18,7 @@ Each analog block is one hand-written ngspice subcircuit under `spice/`, with th
 
 ## Results
 
-The figures below come from the CI run of `make check` (`signoff run signoff/sar_adc.toml`, then `signoff run signoff/sar_cdac.toml`) at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 125 C, low R and C), which took 1430 s on 8 cores. Every converter bench simulates the capacitor array extracted from its layout and the other blocks as schematics, so a figure marked "extracted array" comes from that mix. The offset row uses 30 fixed-seed mismatch samples. Both configurations end with SIGNOFF PASS. `signoff/pending` holds the preamplifier time constant of the architecture, which is met at the three corners and missed at one crossing outside CI, and the three blocks not drawn yet (sar_preamp, sar_latch and sar_sample).
+The figures below come from the CI run of `make check` (`signoff run signoff/sar_adc.toml`, then `signoff run signoff/sar_cdac.toml`) at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 125 C, low R and C), which took 1156 s on 8 cores. Every converter bench simulates the capacitor array extracted from its layout and the other blocks as schematics, so a figure marked "extracted array" comes from that mix. The offset row uses 30 fixed-seed mismatch samples. Both configurations end with SIGNOFF PASS. `signoff/pending` holds the preamplifier time constant of the architecture, which is met at the three corners and missed at one crossing outside CI, and the three blocks not drawn yet (sar_preamp, sar_latch and sar_sample).
 
 | Row (bench figure) | Limit | Value | Worst corner | Source |
 |---|---|---|---|---|
