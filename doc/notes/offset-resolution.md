@@ -11,3 +11,5 @@ The agreement bench now also runs the model's transitions and prints, for each o
 ## Results
 
 Offset deck, tt, extracted array with schematic blocks, before the reset dummies: -0.483 mV at VIN with 0.2 mV steps and -0.532 mV with the fine ramp (-0.44 mV at the comparator). With the reset dummies of sar_sample (doc/notes/sample-reset-injection.md) and the binary search, the systematic offset is +0.113 mV at VIN at tt (+0.094 mV at the comparator), +0.007 mV at ss_cold and +0.257 mV at ff_hot. The 30 mismatch samples at tt give a mean of +0.88 mV and a 3 sigma of 4.93 mV, so offset_mismatch is 5.80 mV and the untrimmed offset goal 5.92 mV of 7 mV (`signoff sim signoff/sar_adc.toml offset --corner tt`).
+
+Since the search runs at a 0.5 ns maximum step (note Run time and time step of the offset deck), the systematic offset at ff_hot is +0.288 mV at VIN, while tt and ss_cold are unchanged. The 30 mismatch samples give a mean of +0.876 mV and a 3 sigma of 4.949 mV, so offset_mismatch is 5.825 mV and the untrimmed offset goal 5.94 mV (`signoff sim signoff/sar_adc.toml offset --corner tt --samples 30`). The flip moves by about one 12.5 uV search step at the comparator with the time step, twice the resolution of the search.
