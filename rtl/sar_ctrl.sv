@@ -71,10 +71,14 @@ module sar_ctrl (
     // The lsb side is cleared as x is reset, as at a launch. en stays high until the next
     // launch, so the held code stays driven, and falls with PD, so the msb plates float
     // while the top reset closes.
+    // The launch loads the msb trial code while en is low, so that en alone changes at half
+    // cycle 6. If d10 rose there as well, a skew of d10 behind en would let the bm4
+    // pull-down conduct while the other msb-side plates fall.
     always_comb begin
         d_next = d;
         if (launch) begin
             d_next = '0;
+            d_next[10] = 1'b1;
         end else if (!busy_next) begin
             d_next[4:0] = '0;
         end else begin

@@ -118,8 +118,8 @@ module sar_adc_logic_tb;
         ref_deposit = 1'b0;
     endtask
 
-    // d expected from the reference state: zero while sampling, the trial code during the
-    // conversion, and after it the msb side held with the lsb side cleared
+    // d expected from the reference state: the msb trial code from the launch on, the trial
+    // code during the conversion, and after it the msb side held with the lsb side cleared
     function automatic logic [10:0] expected_d;
         logic [9:0] mask, trial;
         int j;
@@ -131,7 +131,7 @@ module sar_adc_logic_tb;
         end
         if (!ref_busy)
             return {ref_held, 6'b0};
-        return '0;
+        return plates(10'h200);
     endfunction
 
     always @(posedge pd) reference_reset();
@@ -248,6 +248,14 @@ module sar_adc_logic_tb;
             fail("d[5] set");
     end
 
+    // from the launch to the first decision only en moves on the msb side, at half cycle 6.
+    // The reference steps after the edge, so its count here is the one before the edge.
+    always @(d[10:6]) begin
+        if (ref_busy && ref_count <= 2 && $realtime != pd_rise_time)
+            fail($sformatf("d10..d6 moved to %b between the launch and the first decision, at count %0d",
+                           d[10:6], ref_count));
+    end
+
     // DONE spacing with START held high
     logic spacing_check = 1'b0;
     real last_done_time = -1.0;
@@ -291,8 +299,8 @@ module sar_adc_logic_tb;
         previous = conversions;
         vin = mid_code(code);
         pulse_start();
-        if (smp !== 1'b1 || en !== 1'b0 || d !== '0)
-            fail($sformatf("launch of code %0d: smp %b en %b d %b, expected sampling with en low and d cleared",
+        if (smp !== 1'b1 || en !== 1'b0 || d !== plates(10'h200))
+            fail($sformatf("launch of code %0d: smp %b en %b d %b, expected sampling with en low and the msb trial code",
                            code, smp, en, d));
         idle_cycles(14);
         #10;

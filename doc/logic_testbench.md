@@ -14,16 +14,16 @@ Half cycle 0 is the rising CLK edge at which START is seen high. The expected le
 | en | low in half cycles 0 to 5, high from half cycle 6 until the next launch, low while PD is high and after PD until a conversion reaches half cycle 6 |
 | rst | low in half cycles 5 to 25, high otherwise and while PD is high |
 | latch_clk | high in half cycles 7, 9 ... 25 |
-| d | zero in half cycles 0 to 5, then the bits already decided and one trial bit, MSB first, on d10..d6 and d4..d0 (d5 is never set); after a conversion that starts no new one, d10..d6 hold the code's five MSBs and d4..d0 are zero until the next launch; zero while PD is high and after PD until a conversion ends |
+| d | the MSB trial code (10000 on d10..d6, d4..d0 zero) in half cycles 0 to 7, then the bits already decided and one trial bit, MSB first, on d10..d6 and d4..d0 (d5 is never set); after a conversion that starts no new one, d10..d6 hold the code's five MSBs and d4..d0 are zero until the next launch; zero while PD is high and after PD until the first launch |
 | done | high in half cycles 26 and 27 |
 | dout | loaded in half cycle 26 and held until the next DONE, cleared at once when PD rises |
 
-An event monitor also fails any output that moves other than at a clock edge or as PD rises, and any d5 that is set.
+An event monitor also fails any output that moves other than at a clock edge or as PD rises, and any d5 that is set. A second monitor fails any change of d10..d6 after the launch and before the first decision (half cycle 8), unless PD rises, so that en is the only MSB-side output that changes at half cycle 6.
 
 | Case | Conversions |
 |---|---|
 | every code from 0 to 1023 with START held high, DONE every 13 cycles and 1024 DONE pulses counted on the logic | 1024 |
-| one-cycle START pulses at codes 0, 1, 4, 15, 16, 31, 32, 63, 64, 127, 128, 255, 256, 341, 511, 512, 682, 703, 767, 768, 991, 992, 1019, 1022 and 1023, each also checked 10 ns after its launch (smp high, en low, d cleared) and one cycle after it ends (en high, the code's MSBs on d10..d6, d4..d0 zero) | 27 |
+| one-cycle START pulses at codes 0, 1, 4, 15, 16, 31, 32, 63, 64, 127, 128, 255, 256, 341, 511, 512, 682, 703, 767, 768, 991, 992, 1019, 1022 and 1023, each also checked 10 ns after its launch (smp high, en low, the MSB trial code on d) and one cycle after it ends (en high, the code's MSBs on d10..d6, d4..d0 zero) | 27 |
 | two pulsed conversions 0 to 3 idle cycles apart | 8 |
 | a START pulse of 20 ns between rising edges, which is never seen | 0 |
 | a second START pulse seen at each edge 1 to 13 of a running conversion, ignored except at edge 13, where the next conversion starts | 14 |
