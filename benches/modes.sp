@@ -6,6 +6,7 @@ sar_adc modes: single-shot conversions, power-down mid-conversion and wake-up
 
 .param tclk={1/6.5e6}
 .param lsb={vref/1024}
+.param vover=1.3
 .csparam vhalf={vdd/2}
 .csparam tclk={tclk}
 
@@ -16,12 +17,15 @@ sar_adc modes: single-shot conversions, power-down mid-conversion and wake-up
 *   4  1015.5 lsb, PD rises in half cycle 17.5 and falls 1 us before launch 5
 *   5  4.5 lsb, started 1 us after PD falls
 *   6  0.5 lsb
-*   7  1.25 V, over range after code 0, run only through its first trial
+*   7  vover, over range after code 0, run only through its first trial
 .param ta={6.5*tclk} tb={23.5*tclk} tc={40.5*tclk} td={57.5*tclk}
 .param te={79.5*tclk} tf={96.5*tclk} tg={113.5*tclk}
 .param tpdrise={td+8.75*tclk} tpdfall={te-1u}
 .csparam tpdrise={tpdrise}
 .csparam tg={tg}
+.csparam ttrial1={ta+3*tclk}
+.csparam tlaunch4={td}
+.csparam vin4={1015.5*lsb}
 .csparam tend={tg+4*tclk}
 
 * vin moves 600 ns after each launch, past the sampling instant
@@ -31,7 +35,7 @@ vin vin_src 0 pwl(0 {1023.5*lsb}
 + {tc+600n} {1023.5*lsb} {tc+601n} {1015.5*lsb}
 + {td+600n} {1015.5*lsb} {td+601n} {4.5*lsb}
 + {te+600n} {4.5*lsb} {te+601n} {0.5*lsb}
-+ {tf+600n} {0.5*lsb} {tf+601n} 1.25)
++ {tf+600n} {0.5*lsb} {tf+601n} {vover})
 
 * one rising edge inside each START pulse
 vclk clk_src 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
@@ -50,7 +54,10 @@ vpd pd_src 0 pwl(0 {vdd} 100n {vdd} 101n 0
 
 .control
 set num_threads=1
-save v(CLK) v(START) v(PD) v(xadc.top) v(xadc.x) v(xadc.bm4) v(DONE)
+save v(CLK) v(START) v(PD) v(xadc.top) v(xadc.x) v(DONE)
++ v(xadc.bm4) v(xadc.bm3) v(xadc.bm2) v(xadc.bm1) v(xadc.bm0) v(xadc.be)
++ v(xadc.xdriver.pg4) v(xadc.xdriver.ng3) v(xadc.xdriver.ng2) v(xadc.xdriver.ng1) v(xadc.xdriver.ng0)
++ v(xadc.xdriver.nge)
 + v(DOUT9) v(DOUT8) v(DOUT7) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0)
 tran 1n $&tend
 
@@ -148,33 +155,95 @@ else
   echo "modes: no clock edge after START, top plate window not found"
 end
 
-* power-down with most plates at VREF
-* d and en fall together, and the bm4 pull-down can conduct while the driver's enable lags d
+* power-down with most plates at VREF, and the launch after code 1023
+* d and en fall together at both, and a pull-down that conducts before its enable falls pulls its
+* plate down from VREF. At the launch the plates go on to meet VIN, so the drop is taken below
+* the lower of VIN and the plate's own level.
 let tpd = -1
 meas tran tpd when v(PD)=$&vhalf rise=1
 if abs(tpd - tpdrise) < 5n
   let tpd_to = tpd + 100n
-  let bm4_before = -1
-  let bm4_low = 1e3
   let top_pd_low = 1e3
-  meas tran bm4_before find v(xadc.bm4) at=$&tpd
-  meas tran bm4_low min v(xadc.bm4) from=$&tpd to=$&tpd_to
   meas tran top_pd_low min v(xadc.top) from=$&tpd to=$&tpd_to
-  if (bm4_before > -1) and (bm4_low < 1e2) and (top_pd_low < 1e2)
-    let drop = 1000*(bm4_before - bm4_low)
-    echo "pd rise: bm4 $&bm4_before V before, least $&bm4_low V, top least $&top_pd_low V"
-    echo "pd_bm4_drop_mv = $&drop"
+  if top_pd_low < 1e2
+    echo "pd rise: top least $&top_pd_low V"
   else
-    echo "modes: bm4 at the PD edge not measured"
+    echo "modes: top plate at the PD edge not measured"
   end
 else
   echo "modes: PD edge not found"
 end
+* be waits at VSS before launch 4 and tracks VIN after it, so it shows that the launch was seen
+let tlaunch_to = tlaunch4 + 100n
+let tsampled = tlaunch4 + 300n
+let be_sampled = -1
+meas tran be_sampled find v(xadc.be) at=$&tsampled
+let launch_seen = be_sampled gt vin4/2
+if launch_seen = 0
+  echo "modes: launch 4 not seen, be at $&be_sampled V 300 ns after it"
+end
+foreach plate bm4 bm3 bm2 bm1 bm0 be
+  if abs(tpd - tpdrise) < 5n
+    let before = -1
+    let least = 1e3
+    meas tran before find v(xadc.$plate) at=$&tpd
+    meas tran least min v(xadc.$plate) from=$&tpd to=$&tpd_to
+    if (before > -1) and (least < 1e2)
+      let drop = 1000*(before - least)
+      echo "pd rise: $plate $&before V before, least $&least V"
+      echo "pd_{$plate}_drop_mv = $&drop"
+    else
+      echo "modes: $plate at the PD edge not measured"
+    end
+  end
+  let before = -1
+  let least = 1e3
+  meas tran before find v(xadc.$plate) at=$&tlaunch4
+  meas tran least min v(xadc.$plate) from=$&tlaunch4 to=$&tlaunch_to
+  if launch_seen and (before > -1) and (least < 1e2)
+    let level = before
+    if vin4 < before
+      let level = vin4
+    end
+    let drop = 1000*(level - least)
+    echo "launch 4: $plate $&before V before, least $&least V"
+    echo "launch_{$plate}_drop_mv = $&drop"
+  else
+    echo "modes: $plate at launch 4 not measured"
+  end
+end
 
-* over-range sampling after code 0, outside the rows' window
+* first trial of launch 1, where en alone rises
+* the pull-up of bm4 must turn on no later than any pull-down, or bm4 follows the falling plates
+let trial_from = ttrial1 - 2n
+let trial_to = ttrial1 + 20n
+let t_pullup = -1
+meas tran t_pullup when v(xadc.xdriver.pg4)=$&vhalf fall=1 from=$&trial_from to=$&trial_to
+let t_pulldown = 1
+foreach gate ng3 ng2 ng1 ng0 nge
+  let t_gate = -1
+  meas tran t_gate when v(xadc.xdriver.$gate)=$&vhalf rise=1 from=$&trial_from to=$&trial_to
+  if t_gate < 0
+    let t_pulldown = -1
+  end
+  if (t_pulldown > 0) and (t_gate < t_pulldown)
+    let t_pulldown = t_gate
+  end
+end
+if (t_pullup > 0) and (t_pulldown > 0)
+  let lead = 1e12*(t_pulldown - t_pullup)
+  echo "first_trial_pullup_lead_ps = $&lead"
+else
+  echo "modes: driver gates at the first trial not measured"
+end
+
+* over-range sampling after code 0 and its first trial, outside the rows' window
+let over_low = 1e3
 let over_high = -1e3
+meas tran over_low min v(xadc.top) from=$&tg to=$&tend
 meas tran over_high max v(xadc.top) from=$&tg to=$&tend
-if over_high > -1e2
+if (over_low < 1e2) and (over_high > -1e2)
+  echo "overrange_top_min_v = $&over_low"
   echo "overrange_top_max_v = $&over_high"
 else
   echo "modes: over-range top plate not measured"

@@ -20,7 +20,7 @@ Modes testbench (single-shot conversions at 1023.5, 0.5 and 1023.5 LSB, PD raise
 
 Before the fix the least top-plate voltage fell about 2 ns after the DONE edge of the conversions at code 1023. After it, the least value falls in the first two trials of a conversion near full scale, as in the convert testbench, and the largest downward step at a sampling edge (0.5 LSB after a held code 1023) leaves the top plate at 0.216 V or more. The greatest top-plate voltage (1.448 V at fs, 1.62 V, -40 C), the greatest x (1.794 V at ff_hot) and the over-range figure did not change by more than 6 mV at any corner run both ways, and neither did the codes. At ff_hot the inputs at 0.5 and 4.5 LSB convert to 1 and 5 with the old logic and the new.
 
-When PD rises, d and en fall together, and en reaches the gate of each MSB pull-down (ng = nor(d, en_l)) three inverters later than d does. With that gate (ng4) probed in the same testbench, it pulses to between 1.25 V (sf, 1.62 V, -40 C) and 1.88 V (ff_hot), and bm4 falls by 70 to 84 mV from VREF (pd_bm4_drop_mv) before its driver turns off. The top plate stays above 0.51 V there, but the pulse is a race in the driver. It would be removed by an enable path that is fast to turn off and slow to turn on, for example en_l taken from a NAND of en and the delayed enable, so that the pull-down gate sees en fall one gate after d at most. The same pulse occurs at every launch, where d is cleared and en falls at one edge.
+When PD rises, d and en fall together, and en reaches the gate of each MSB pull-down (ng = nor(d, en_l)) three inverters later than d does. With that gate (ng4) probed in the same testbench, it pulses to between 1.25 V (sf, 1.62 V, -40 C) and 1.88 V (ff_hot), and bm4 falls by 70 to 84 mV from VREF (pd_bm4_drop_mv) before its driver turns off. The top plate stays above 0.51 V there, but the pulse is a race in the driver. It would be removed by an enable path that is fast to turn off and slow to turn on, for example en_l taken from a NAND of en and the delayed enable, so that the pull-down gate sees en fall one gate after d at most. The same pulse occurs at every launch, where d is cleared and en falls at one edge. Both races, and the one between d10 and en at half cycle 6, have since been removed in the logic and in the driver, as described in the note on MSB-side plates pulled down at the enable edges. The modes testbench now prints the drop of bm4 at PD and at a launch, each held to 10 mV by a row of its own.
 
 The routed logic has one flip-flop more for en. The flow bench gives 28.47 ns of setup slack, 0.21 ns of hold slack, no route violation and 19.79 uW of logic power at tt, against 17.71 uW recorded for the logic before the change.
 
@@ -28,4 +28,4 @@ The convert testbench at tt (extracted array) still gives max_error_lsb = 1, top
 
 ## Power-down current
 
-With PD high the MSB-side drivers are now disabled, and in that state their gate logic leaks more at ff_hot. The powerdown testbench at ff_hot (extracted array, other blocks schematic, routed logic netlist) gives current_ua = 1.738, against 0.84 uA recorded before the change, and the limit is 5 uA. Split per cell by the powerdown probe script, sar_driver takes 1.330 uA of it and the logic cells 0.315 uA. An operating point of sar_driver alone at ff_hot gives 1.35 uA from VDD with en low and 0.48 uA with en high and d low. The difference is the off pfet_01v8 devices of the six NOR gates (en_l high, about 0.145 uA each) and of the inverters on en_b and soft.
+With PD high the MSB-side drivers are now disabled, and in that state their gate logic leaks more at ff_hot. The powerdown testbench at ff_hot (extracted array, other blocks schematic, routed logic netlist) gives current_ua = 1.738, against 0.84 uA recorded before the change, and the limit is 5 uA. Split per cell by the powerdown probe script, sar_driver takes 1.330 uA of it and the logic cells 0.315 uA. An operating point of sar_driver alone at ff_hot gives 1.35 uA from VDD with en low and 0.48 uA with en high and d low. The difference is the off pfet_01v8 devices of the six NOR gates (en_l high, about 0.145 uA each) and of the inverters on en_b and soft. The enable path that removed the races holds these gates in a state with two off pfets in series, and the driver's share is now 0.009 uA of 0.542 uA.
