@@ -71,11 +71,12 @@ def edit_deck(text, args):
     if args.split:
         lines, sources = split_supplies(lines)
 
-    if args.vin:
-        hits = [k for k, line in enumerate(lines) if line.startswith("vin vin_src 0 ")]
+    substitutions = [("vin vin_src 0 ", f"vin vin_src 0 {{{args.vin}}}")] if args.vin else []
+    for start, text in substitutions + args.sub:
+        hits = [k for k, line in enumerate(lines) if line.startswith(start)]
         if len(hits) != 1:
-            raise ProbeError("the deck has no single vin line")
-        lines[hits[0]] = f"vin vin_src 0 {{{args.vin}}}"
+            raise ProbeError(f"the deck has no single line starting '{start}'")
+        lines[hits[0]] = text
 
     if args.method:
         lines = [line for line in lines if not line.lower().startswith(".option method=")]
@@ -141,11 +142,12 @@ def read_raw(path):
 
 
 def read_subckts(texts):
-    """Map each subcircuit to its ports and its instance lines."""
+    """Map each subcircuit to its ports and its instance lines, all in lower case as ngspice
+    names its nodes. The top level is under None."""
     subckts, current = {}, None
     for text in texts:
         lines = []
-        for line in text.splitlines():
+        for line in text.lower().splitlines():
             if line.startswith("+") and lines:
                 lines[-1] += " " + line[1:]
             else:
@@ -154,12 +156,12 @@ def read_subckts(texts):
             words = [word for word in line.split(" $")[0].split() if "=" not in word]
             if not words or words[0].startswith("*"):
                 continue
-            if words[0].lower() == ".subckt":
+            if words[0] == ".subckt":
                 current = words[1]
                 subckts[current] = {"ports": words[2:], "devices": []}
-            elif words[0].lower() == ".ends":
+            elif words[0] == ".ends":
                 current = None
-            elif words[0][0].lower() == "x":
+            elif words[0][0] == "x":
                 subckts.setdefault(current, {"ports": [], "devices": []})["devices"].append(words)
     return subckts
 
@@ -184,11 +186,10 @@ def drives_gate(subckts, cell, net, seen=None):
 
 def owner(subckts, path):
     """Subcircuit and net of a hierarchical node name."""
-    parts = path.split(".")
+    parts = path.lower().split(".")
     cell = None
     for instance in parts[:-1]:
-        devices = subckts[cell]["devices"] if cell in subckts else subckts.get(None, {}).get("devices", [])
-        match = [words for words in devices if words[0].lower() == instance.lower()]
+        match = [words for words in subckts.get(cell, {}).get("devices", []) if words[0] == instance]
         if not match:
             return None, None
         cell = match[0][-1]
@@ -206,6 +207,9 @@ def measures(log):
 
 def report(args, sources, log, raw, subckts):
     values = measures(log)
+    for line in log.splitlines():
+        if line.startswith(("powerdown:", "current_ua")):
+            print(line)
     names, data = read_raw(raw)
     column = {name: k for k, name in enumerate(names)}
     time = data[:, 0]
@@ -257,16 +261,7 @@ def report(args, sources, log, raw, subckts):
         k = int(np.argmin(abs(time - at)))
         between = [(name, data[k, index]) for name, index in column.items()
                    if name.startswith("v(") and args.margin < data[k, index] < vdd - args.margin]
-        gates = []
-        for name, value in between:
-            cell, net = owner(subckts, name[2:-1])
-            gate = cell is not None and drives_gate(subckts, cell, net)
-            if cell is None:
-                gate = any(drives_gate(subckts, words[-1], subckts[words[-1]]["ports"][k])
-                           for words in subckts.get(None, {}).get("devices", []) if words[-1] in subckts
-                           for k, node in enumerate(words[1:-1]) if node.lower() == name[2:-1].lower()
-                           and k < len(subckts[words[-1]]["ports"]))
-            gates.append(gate)
+        gates = [drives_gate(subckts, *owner(subckts, name[2:-1])) for name, _ in between]
         print(f"t = {time[k] * 1e6:.4g} us: {len(between)} nodes more than {args.margin} V from both rails, "
               f"{sum(gates)} of them on a gate")
         for (name, value), gate in zip(between, gates):
@@ -281,6 +276,8 @@ def main(argv=None):
     parser.add_argument("--nodeset", action="append", default=[], help="NODE=VALUE for .nodeset")
     parser.add_argument("--ic", action="append", default=[], help="NODE=VALUE for .ic")
     parser.add_argument("--vin", help="expression for the vin source")
+    parser.add_argument("--sub", nargs=2, action="append", default=[], metavar=("START", "LINE"),
+                        help="replace the one line that starts with START")
     parser.add_argument("--method", choices=["gear", "trap"], help="integration method")
     parser.add_argument("--stop", help="stop time of the transient")
     parser.add_argument("--window", action="append", default=[], help="FROM:TO for an average")

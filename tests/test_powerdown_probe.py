@@ -44,7 +44,7 @@ xs in in VSS VSS VDD VDD out stack
 
 
 def options(**values):
-    defaults = dict(split=False, nodeset=[], ic=[], vin=None, method=None, stop=None,
+    defaults = dict(split=False, nodeset=[], ic=[], vin=None, sub=[], method=None, stop=None,
                     window=[], latch_at=[], nodes_at=[], margin=0.15, top=10)
     defaults.update(values)
     return argparse.Namespace(**defaults)
@@ -77,13 +77,21 @@ def test_the_copy_keeps_the_deck_checks():
     assert lines.index("write probe.raw") < lines.index('echo "current_ua = 1"')
 
 
+def test_a_line_is_replaced_once():
+    text, _, _ = powerdown_probe.edit_deck(DECK, options(sub=[["tran ", "tran 1n 6u 0 2n"]]))
+
+    assert "tran 1n 6u 0 2n" in text.splitlines()
+    with pytest.raises(powerdown_probe.ProbeError, match="no single line starting 'x'"):
+        powerdown_probe.edit_deck(DECK, options(sub=[["x", "* gone"]]))
+
+
 def test_a_window_after_the_run_stops():
     with pytest.raises(powerdown_probe.ProbeError, match="ends after the run"):
         powerdown_probe.edit_deck(DECK, options(window=["5u:7u"]))
 
 
 def test_a_deck_without_vin_stops():
-    with pytest.raises(powerdown_probe.ProbeError, match="no single vin line"):
+    with pytest.raises(powerdown_probe.ProbeError, match="no single line starting 'vin vin_src 0 '"):
         powerdown_probe.edit_deck(DECK.replace("vin vin_src", "vsig vin_src"), options(vin="1"))
 
 
@@ -91,11 +99,19 @@ def test_stack_nodes_reach_no_gate():
     subckts = powerdown_probe.read_subckts([CELLS, "xt a b VDD 0 top\n"])
 
     assert not powerdown_probe.drives_gate(subckts, "stack", "mid")
-    assert powerdown_probe.drives_gate(subckts, "stack", "A")
+    assert powerdown_probe.drives_gate(subckts, "stack", "a")
     assert powerdown_probe.drives_gate(subckts, "top", "in")
     assert not powerdown_probe.drives_gate(subckts, "top", "out")
     assert powerdown_probe.owner(subckts, "xt.xs.mid") == ("stack", "mid")
     assert powerdown_probe.owner(subckts, "xq.mid") == (None, None)
+
+
+def test_top_level_nodes_are_found_in_any_case():
+    subckts = powerdown_probe.read_subckts([CELLS, "xt A B VDD 0 top\n"])
+
+    assert powerdown_probe.owner(subckts, "a") == (None, "a")
+    assert powerdown_probe.drives_gate(subckts, *powerdown_probe.owner(subckts, "a"))
+    assert not powerdown_probe.drives_gate(subckts, *powerdown_probe.owner(subckts, "b"))
 
 
 def test_a_short_raw_file_stops(tmp_path):
