@@ -16,18 +16,18 @@ The step from 0.37 uA to 0.69 uA is a real change of the circuit. The bottom-pla
 
 ## Testbench
 
-The testbench now sets the comparator latch as the chip does, with a conversion before power-down. The RTL and the gate netlist are unchanged.
+The testbench now sets the comparator latch as the chip does, by converting before power-down. The RTL and the gate netlist are unchanged. Since the testbench was made faster (Powerdown testbench run time), the conversion stops after the last MSB-side decision, where the MSB-side plates already hold the code of the whole conversion (01111) and comp is high.
 
 | Time | Event |
 |---|---|
 | 100 ns | PD falls |
+| 0.69 us | CLK starts, and its second rising edge releases the logic |
 | 1 us | START is sampled and 511.5 LSB is converted |
-| 3 us | DONE rises |
-| 3.5 us | PD rises |
-| 3.69 us | CLK stops low after its 24th cycle |
-| 5 to 6 us | pin currents are averaged |
+| 2.15 us | CLK stops low once d6 is decided |
+| 2.2 us | PD rises |
+| 3.7 to 4.7 us | pin currents are averaged |
 
-Each pin current is averaged with its sign before its magnitude is taken, and the transient runs with gear. No figure is printed if DONE did not rise at 3 us, if DONE is not low at 6 us, or if comp is not within 10 percent of a rail at 6 us.
+Each pin current is averaged with its sign before its magnitude is taken, and the transient runs with gear. No figure is printed if the MSB-side code at PD is not 01111, if DONE, DOUT, d, en, smp or latch_clk is not low or rst not high in the window, or if comp is not within 10 percent of a rail at 4.7 us. The results below were taken with the earlier timeline, a whole conversion that ended at 3 us, PD at 3.5 us and the window from 5 to 6 us.
 
 ## Results
 
