@@ -50,8 +50,9 @@ vlclk1 lclk_l lclk_mid pulse(0 {vdd} {t0+7*half+dl} {te} {te} {half-te} {tclk} 1
 vlclk2 lclk_mid 0 pulse(0 {vdd} {c1+7*half+dl} {te} {te} {half-te} {tclk} 10)
 
 * trial code, one plate a clock: up for one clock in conversion 1, up to the end in conversion 2
-vd10 d10_l 0 pwl(0 0 {t0+6*half+dl} 0 {t0+6*half+dl+te} {vdd} {t0+8*half+dl} {vdd} {t0+8*half+dl+te} 0
-+ {c1+6*half+dl} 0 {c1+6*half+dl+te} {vdd} {c2+dl} {vdd} {c2+dl+te} 0)
+* d10 is loaded with the msb trial code at each launch, behind en, and only en rises at half cycle 6
+vd10 d10_l 0 pwl(0 0 {t0+dl} 0 {t0+dl+te} {vdd} {t0+8*half+dl} {vdd} {t0+8*half+dl+te} 0
++ {c1+dl} 0 {c1+dl+te} {vdd})
 vd9 d9_l 0 pwl(0 0 {t0+8*half+dl} 0 {t0+8*half+dl+te} {vdd} {t0+10*half+dl} {vdd} {t0+10*half+dl+te} 0
 + {c1+8*half+dl} 0 {c1+8*half+dl+te} {vdd} {c2+dl} {vdd} {c2+dl+te} 0)
 vd8 d8_l 0 pwl(0 0 {t0+10*half+dl} 0 {t0+10*half+dl+te} {vdd} {t0+12*half+dl} {vdd} {t0+12*half+dl+te} 0

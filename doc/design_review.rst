@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the specification and the plan. Each finding below was shown with a failing case, and the plan was changed to close it. Rows 11 and 12 were found in the review of the first circuit, and rows 13 to 17 by one more reviewer, who saw the specification and the revised plan and worked by reading and hand calculation. Row 18 is a change made to the plan after the circuit was built, and row 19 came from its review by one more reviewer, who saw only the specification, the plan and the change and worked by hand. Rows 20 to 24 came from the review of the converter once every row of the specification was met, which ran conversions ending with START low, PD at several phases, over-range inputs and transition sweeps at the carries on transistors outside CI, and rows 25 and 26 were met while mending rows 20 and 23. The mend of rows 20, 23 and 24 was then given, with the specification and the plan alone, to one more reviewer, who worked by hand and found rows 27 to 29. The last column names the bench or run that covers the case now, or says why none does yet.
+The plan was reviewed before design work by reviewers who saw only the specification and the plan. Each finding below was shown with a failing case, and the plan was changed to close it. Rows 11 and 12 were found in the review of the first circuit, and rows 13 to 17 by one more reviewer, who saw the specification and the revised plan and worked by reading and hand calculation. Row 18 is a change made to the plan after the circuit was built, and row 19 came from its review by one more reviewer, who saw only the specification, the plan and the change and worked by hand. Rows 20 to 24 came from the review of the converter once every row of the specification was met, which ran conversions ending with START low, PD at several phases, over-range inputs and transition sweeps at the carries on transistors outside CI, and rows 25 and 26 were met while mending rows 20 and 23. The mend of rows 20, 23 and 24 was then given, with the specification and the plan alone, to one more reviewer, who worked by hand and found rows 27 to 29. The review of the mended converter, on landed netlists and logic and transistor runs outside CI at up to four corners, raised rows 27, 25 and 22 again, the last with an input of 1.3 V, and they were mended then. The last column names the bench or run that covers the case now, or says why none does yet.
 
 .. list-table::
    :header-rows: 1
@@ -120,10 +120,10 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - The flip is found by a binary search of VCM over ten decisions from the first one on, to 6 uV at the comparator (row 26 gives the reason for the search over a ramp). The agreement bench prints each input's distance from the model's nearest transition (doc/notes/offset-resolution.md).
      - offset bench (offset_systematic, offset_mismatch, and the model's offset at every corner); agreement bench (model_agreement)
    * - 22
-     - Sampling 1.25 V (over range) after a code-0 conversion takes the top plate to about 1.5 V at ss_cold, within 0.1 V of VDD, because the sampling gates move the plates before the top reset conducts fully.
+     - Sampling 1.25 V (over range) after a code-0 conversion takes the top plate to about 1.5 V at ss_cold, within 0.1 V of VDD, because the sampling gates move the plates before the top reset conducts fully. At 1.3 V the top plate reaches 1.533 V at the sampling edge and -6.2 mV at the first trial at ss_cold, with every code right.
      - low
-     - None inside the input range. The mend of row 20 leaves it unchanged (1.492 V at ss_cold before and after).
-     - modes bench, overrange_top_max_v at every corner, a figure that no row holds
+     - None inside the input range. The over-range case of the modes bench now samples 1.3 V after code 0. The top plate stays within the rails for inputs up to 1.29 V at every corner (1.29 V at ss_cold, 1.32 V at tt and 1.38 V at ff_hot, swept with the modes bench), and the datasheet gives 0 to 1.29 V as the input range over which it does (doc/notes/modes-overrange-input.md).
+     - modes bench, overrange_top_min_v and overrange_top_max_v at every corner, figures that no row holds (-4.8 mV and 1.533 V at ss_cold)
    * - 23
      - When the top reset opened at half cycle 5, its charge stepped the top plate by -0.53 mV at tt (-0.35 mV at ss_cold, -0.76 mV at ff_hot) against VCM with the plates still, -0.64 mV at VIN at tt, more than the systematic offset. A background calibration, whose decision is taken with the reset closed, could not remove it. The same charge of the x switch is the term of row 19.
      - serious
@@ -137,8 +137,8 @@ The plan was reviewed before design work by reviewers who saw only the specifica
    * - 25
      - When PD rises, d reaches the gate of each MSB pull-down three inverters before en turns it off, so that gate pulses high and bm4 falls by 70 to 84 mV before its driver turns off. The same pulse occurs at every launch, where d is cleared and en falls at one edge.
      - low
-     - None yet. The top plate stays above 0.51 V at the PD edge and the plates are released to VIN at a launch. An enable path that turns the pull-downs off one gate after d at most would remove it.
-     - modes bench, pd_bm4_drop_mv at every corner, a figure that no row holds
+     - The enable of sar_driver is fast to turn off and slow to turn on: each gate takes d two gates late, the pull-downs turn off one gate after en and on three gates after it, and the pull-ups turn off with en itself. bm4 now drops at most 0.28 mV at PD and 4.66 mV at a launch after code 1023, where it dropped 83.3 and 68.5 mV. The disabled gates hold two off pfets in series, which also cut the power-down current at ff_hot from 1.88 to 0.54 uA (doc/notes/driver-enable-edges.md).
+     - modes bench, rows modes_pd_bm4_drop and modes_launch_bm4_drop (each at most 10 mV) at every corner, with the drop of every MSB-side plate printed; powerdown bench, powerdown_current
 
    * - 26
      - With the reset dummies in place, the carries bench put every transition level at ff_hot 0.175 LSB above the model's, and the hot crossings 0.125 to 0.175 LSB above. The floating top plate leaks at 125 C (0.157 mV against VCM 8 us after the reset opens at ff_hot, about twice as much as without the dummies), and the offset deck's ramps put the flip 5 to 8 us after the sampling instant, where a conversion decides within 1.8 us, so the deck read the drift as offset. The preamplifier testbench, with its input floating, counted the same drift as settling, about 1 ns at the 125 C crossings.
@@ -149,8 +149,8 @@ The plan was reviewed before design work by reviewers who saw only the specifica
    * - 27
      - The MSB trial code (d10) and the MSB-side enable (en) now come from separate registers at the edge of half cycle 6, where the plan applied the code one gate after the drivers turned on. If en reaches the drivers 0.3 ns before d10, the pull-down of bm4 conducts for 0.3 ns while the other 15 units fall, and bm4 drops about 90 mV by hand, against the 50 mV it may lose. en came from the smp register through a gate before the change, so the same race was there before it.
      - moderate
-     - None yet. Loading d10..d6 with the MSB trial code at the launch, which en masks through sampling, would leave en alone to change at half cycle 6. The cosimulated logic switches every output at once, so no converter bench sees the routed logic's skew.
-     - convert bench bm4_dip_mv: 33 to 46 mV at the three corners and 36 to 44 mV at the crossings, with the logic's outputs switching together
+     - The launch loads d10..d6 with the MSB trial code, which en masks through sampling, so en alone changes at half cycle 6, and the enable path of row 25 turns the pull-ups on a gate before the pull-downs. The cosimulated logic switches every output at once, so no converter bench sees the routed logic's skew (doc/notes/driver-enable-edges.md).
+     - logic bench: d10..d6 hold from the launch to the first decision; convert bench bm4_dip_mv; modes bench first_trial_pullup_lead_ps, the lead of the bm4 pull-up over the first pull-down at the first trial
    * - 28
      - PD raised early in a conversion lets the reset pull the top plate to VCM while the MSB-side plates float, so they follow it: with VIN = 0 the top falls from about 1.05 V, and the plates at VSS go to about -0.43 V by hand, which forward-biases the drains of their pull-downs.
      - low

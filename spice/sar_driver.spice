@@ -20,7 +20,7 @@ xpen2 en_l en_d VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 
 xrd en_l soft VSS sky130_fd_pr__res_high_po w=0.35 l=116 $ 116 kohm at tt
 xcd VSS soft VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=8 as=2.03 ad=2.03 ps=14.58 pd=14.58  $ about 0.5 pf in inversion
 xnlt late soft VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ minimum
-xplt late soft VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.25 as=0.406 ad=0.406 ps=3.38 pd=3.38  $ 2x nmos in strength, long because soft is high with PD
+xplt late soft VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.18 as=0.406 ad=0.406 ps=3.38 pd=3.38  $ off with PD: l of 0.18 leaks 1/20 of l 0.15 at ff_hot, while l of 0.25 raised late 13 ns late at ss_cold
 
 * msb-side plates, both devices off while en is low
 xm4 d10 en en_b en_d en_l pg4 ng4 VDD VSS sar_driver_gate_wide

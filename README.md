@@ -98,10 +98,10 @@ The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, Ope
 | `make layout-png` | draws `doc/sar_cdac_layout.png` from the layout with KLayout (`scripts/layout_png.py`), by hand |
 | `make convert` | runs one conversion bench at tt and prints the eight codes |
 | `make check` | the test command: pytest, then `signoff run` on each configuration in `signoff/` |
-| `python3 scripts/powerdown_probe.py RUN OUT --split --window 5u:6u` | reruns a powerdown run deck of `signoff sim` (RUN is the folder of one corner) with one supply source for each cell and block, and can list the nodes between the rails (`--nodes-at`) or start the comparator latch elsewhere (`--nodeset`) |
+| `python3 scripts/powerdown_probe.py RUN OUT --split --window 3.7u:4.7u --sub ".option klu trtol=20" ".option trtol=20"` | reruns a powerdown run deck of `signoff sim` (RUN is the folder of one corner) with one supply source for each cell and block (the split needs the sparse solver, since its operating point fails with KLU), and can list the nodes between the rails (`--nodes-at`) or start the comparator latch elsewhere (`--nodeset`) |
 | `make crossings` | runs the block benches, startup, convert, drivers, carries and modes at the crossing corners of `corners/crossings.toml`, outside CI, and writes `doc/crossings.md` (`JOBS` sets the parallel runs) |
 
-`.ci/run` installs what the project uses and runs `make check`, then prints `signoff/pending`.
+`.ci/run` installs what the project uses and runs `make check`, then prints its wall time and the CPU time of all its children (user and system, ngspice runs included) with the machine's cores, and `signoff/pending`.
 
 ## Documents
 

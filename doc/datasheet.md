@@ -52,9 +52,9 @@ Half cycle 0 is the rising CLK edge at which START is seen high. CLK period T is
 
 | Half cycle | Time | Event |
 |---|---|---|
-| 0 | 0 | MSB-side drivers off, sampling gates and both resets close, LSB bits cleared |
+| 0 | 0 | MSB-side drivers off with the MSB trial code loaded behind them, sampling gates and both resets close, LSB bits cleared |
 | 5 | 2.5 T | top and x resets open (sampling instant) |
-| 6 | 3 T | sampling gates open, MSB trial applied |
+| 6 | 3 T | sampling gates open, MSB-side drivers on, which applies the MSB trial |
 | 7, 9, ... 25 | 3.5 T to 12.5 T | latch decisions, one each |
 | 26 | 13 T | DOUT loaded, DONE high for one cycle, next sample begins if START is high |
 
@@ -67,7 +67,7 @@ Half cycle 0 is the rising CLK edge at which START is seen high. CLK period T is
 
 ### Power-down and wake-up
 
-PD high turns off the bias, preamplifier and latch, holds the logic in reset with DONE and DOUT low, opens the sampling gates and resets the top plate to VCM. The LSB-side drivers hold their plates at VSS, while the MSB-side drivers turn off and leave their plates floating with the charge they held, so that no plate falls while the top reset closes. Those plates meet VIN again at the first sampling after PD. The logic resets at once when PD rises, and DOUT is cleared. After PD falls, the bias starts through its start-up circuit and the reset synchroniser releases the logic on the second rising CLK edge. A conversion may start 1 us after PD falls. CLK may stop while PD is high. PD must be high while VDD ramps up.
+PD high turns off the bias, preamplifier and latch, holds the logic in reset with DONE and DOUT low, opens the sampling gates and resets the top plate to VCM. The LSB-side drivers hold their plates at VSS, while the MSB-side drivers turn off and leave their plates floating with the charge they held, so that no plate falls while the top reset closes. The drivers' enable turns them off before any gate sees its data change, so a plate at VREF loses under 0.3 mV as PD rises (modes bench). Those plates meet VIN again at the first sampling after PD. The logic resets at once when PD rises, and DOUT is cleared. After PD falls, the bias starts through its start-up circuit and the reset synchroniser releases the logic on the second rising CLK edge. A conversion may start 1 us after PD falls. CLK may stop while PD is high. PD must be high while VDD ramps up.
 
 ## Electrical characteristics
 

@@ -21,7 +21,7 @@ d_s follows d two gates late, through pfets of L = 0.3 um, so a falling d reache
 
 ## Power-down current
 
-With PD high (en and d low) the old gate logic held one short pfet_01v8 off with the full supply across it in each of the six NOR gates, in the inverter that drives en_d and in the inverter of the soft-start signal. At 125 C and the fast corner these devices leak far more than any other state of the driver. In the new disabled state en_b and en_l are both high, so ng's stack has two off pfets in series, and those two are drawn at L = 0.18 um. The inverters that drive d_s, en_d and late are long (L = 0.3, 0.25 and 0.25 um), since their pfets are the devices that are off with PD.
+With PD high (en and d low) the old gate logic held one short pfet_01v8 off with the full supply across it in each of the six NOR gates, in the inverter that drives en_d and in the inverter of the soft-start signal. At 125 C and the fast corner these devices leak far more than any other state of the driver. In the new disabled state en_b and en_l are both high, so ng's stack has two off pfets in series, and those two are drawn at L = 0.18 um. The inverters that drive d_s, en_d and late are long (L = 0.3, 0.25 and 0.25 um), since their pfets are the devices that are off with PD. The pfet of late was later cut to L = 0.18 um, because at 0.25 um it raised late too slowly at ss_cold (note on the soft start of the first trial too slow at ss_cold).
 
 Split of the powerdown testbench's current by `scripts/powerdown_probe.py --split --window 5u:6u`, ff_hot, extracted array, other blocks schematic, routed logic netlist:
 
@@ -34,6 +34,8 @@ Split of the powerdown testbench's current by `scripts/powerdown_probe.py --spli
 | sar_preamp and sar_bias | 0.035 uA | 0.035 uA |
 | top-level buffers | 0.055 uA | 0.055 uA |
 | logic cells | 0.314 uA | 0.298 uA |
+
+With the pfet of late at L = 0.18 um, the powerdown testbench gives 0.5528 uA at ff_hot, and its split by the same script on the faster testbench (window 3.7 to 4.7 us) gives sar_sample 0.145 uA, sar_driver 0.019 uA, sar_preamp 0.019 uA, sar_bias 0.016 uA, the top-level buffers 0.055 uA and the logic cells 0.298 uA.
 
 ## Results
 

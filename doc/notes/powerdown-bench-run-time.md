@@ -44,3 +44,5 @@ Powerdown testbench through signoff sim, extracted array, other blocks as schema
 | ff_hot | 1.87987 | 1.88021 | +0.02 % | 824 s, 826 s | 117 s, 118 s |
 
 The old figures come from the testbench before this change (main at 489f0dc).
+
+With the enable path of the note on MSB-side plates pulled down at the enable edges, the testbench gives 0.54254 uA at ff_hot in 96 s wall and 97 s CPU (`signoff sim signoff/sar_adc.toml powerdown --corner ff_hot -j 1`, one core, no other run on the machine). The split of that run by `scripts/powerdown_probe.py --split --window 3.7u:4.7u` reads the same total, 0.5421 uA: sar_sample 0.145 uA, sar_preamp 0.019 uA, sar_bias 0.016 uA, sar_driver 0.009 uA, the top-level buffers 0.055 uA and the logic cells 0.298 uA. With the pfet of late at L = 0.18 um (note on the soft start of the first trial too slow at ss_cold) the testbench gives 0.5528 uA at ff_hot, of which sar_driver takes 0.019 uA. The split run needs the sparse solver: with KLU and a 0 V source for every cell its operating point fails, so it is run with `--sub ".option klu trtol=20" ".option trtol=20"`.
