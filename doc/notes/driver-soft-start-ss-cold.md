@@ -40,3 +40,5 @@ The figures before the fix come from the failed CI run, and those after it from 
 | powerdown, ff_hot | current_ua | 0.5425 uA | 0.5528 uA |
 
 The carries testbench finds its levels to 0.05 LSB, so carry_dnl moves by one step.
+
+At the seven crossings of corners/crossings.toml, outside CI (`signoff sim corners/crossings.toml drivers modes --corner ...`, same sources), driver_settling is at most 0.202 LSB (fs, 1.62 V, 125 C; 0.198 LSB in the crossings record made before the enable change), the modes testbench keeps the top plate from 0.089 to 1.447 V and x from 0.392 to 1.826 V, and bm4 drops at most 0.31 mV at PD and 5.02 mV at the launch (fs, 1.62 V, -40 C).
