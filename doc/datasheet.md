@@ -80,6 +80,7 @@ The source column says where each figure comes from. "Extracted array" means a t
 | Resolution | | 10 | | bit | | |
 | Conversion rate | | 500 | | kS/s | | |
 | Input range | 0 | | VREF | V | | |
+| Input range with the top plate within VSS and VDD, after a conversion of code 0 | 0 | | 1.29 | V | extracted array | D |
 | DNL | -0.025 | -0.006 to +0.025 | +0.074 | LSB | model | A |
 | INL (end-point line) | | 0.024 | 0.072 | LSB | model | A |
 | Missing codes | | 0 | 0 | | model | A |
@@ -90,33 +91,36 @@ The source column says where each figure comes from. "Extracted array" means a t
 | Width error of codes 32 and 512, from transition levels on transistors | | 0.049 | 0.053 | LSB | extracted array | A |
 | Transition levels at codes 32, 33, 512 and 513, transistors against model | | 0.025 | 0.026 | LSB | both | A |
 | Model against transistors at eight DC inputs | 0 | 0 | 0 | LSB | both | A |
-| Offset at VIN, without mismatch | 0.007 | 0.113 | 0.257 | mV | extracted array | A |
+| Offset at VIN, without mismatch | 0.007 | 0.113 | 0.288 | mV | extracted array | A |
 | Step of the top plate as its reset opens, at VIN | | 0.001 | | mV | extracted array | A |
-| Offset at VIN, mean and 3 sigma of 30 mismatch samples | -4.05 | 0.88 | 5.80 | mV | extracted array | A |
-| Untrimmed offset, 3 sigma plus systematic | | 5.92 | | mV | extracted array | A |
+| Offset at VIN, mean and 3 sigma of 30 mismatch samples | -5.16 | -0.23 | 4.70 | mV | extracted array | A |
+| Untrimmed offset, 3 sigma plus systematic | | 5.28 | | mV | extracted array | A |
 | Comparator noise at VIN, .noise estimate | 141 | 173 | 216 | uV rms | extracted array | A |
 | kT/C noise at VIN | 27.4 | 33.4 | 41.7 | uV rms | extracted array | A |
 | Sampling capacitance | 3.93 | 4.49 | 5.09 | pF | extracted array | A |
 | Active power from VDD and VREF | | 74.95 | | uW | extracted array | A |
 | of which from VREF | | 5.4 | | uW | extracted array | A |
-| Control logic power, routed | | 19.8 | | uW | routed logic, tt Liberty | B |
-| Power-down current, VDD, VREF and VCM | 0.008 | 0.008 | 1.88 | uA | extracted array, routed logic | A |
+| Control logic power, routed | | 17.9 | | uW | routed logic, tt Liberty | B |
+| Power-down current, VDD, VREF and VCM | 0.006 | 0.006 | 0.553 | uA | extracted array, routed logic | A |
 | Conversion started 1 us after PD falls, code error | 0 | 0 | 0 | LSB | extracted array | A |
 | Bias current after a 1 ms supply ramp, over its operating point | 1.000 | 1.000 | 1.000 | | schematic | A |
-| Settling of any bottom plate 60 ns after its trial, at the top plate | | 0.019 | 0.131 | LSB | extracted array | A |
-| Top plate from the first START on, back to back | 0.085 | | 1.378 | V | extracted array | A |
-| Top plate from the first START on, single-shot and through PD | 0.081 | | 1.445 | V | extracted array | A |
-| Top plate at an over-range sampling of 1.25 V after code 0 | | 1.254 | 1.490 | V | extracted array | A |
-| Node x from the first START on, back to back | 0.451 | | 1.831 | V | extracted array | A |
-| Node x from the first START on, single-shot and through PD | 0.396 | | 1.816 | V | extracted array | A |
+| Settling of any bottom plate 60 ns after its trial, at the top plate | | 0.020 | 0.132 | LSB | extracted array | A |
+| Top plate from the first START on, back to back | 0.086 | | 1.378 | V | extracted array | A |
+| Top plate from the first START on, single-shot and through PD | 0.082 | | 1.446 | V | extracted array | A |
+| Top plate at an over-range sampling of 1.3 V after code 0 | -0.005 | | 1.533 | V | extracted array | A |
+| Fall of a plate at VREF as PD rises | | 0.22 | 0.28 | mV | extracted array | A |
+| Fall of a plate at VREF at a launch after code 1023 | | 4.43 | 4.66 | mV | extracted array | A |
+| Node x from the first START on, back to back | 0.451 | | 1.829 | V | extracted array | A |
+| Node x from the first START on, single-shot and through PD | 0.392 | | 1.816 | V | extracted array | A |
 
 Runs:
 
 - A: the CI run of `make check` (`signoff run signoff/sar_adc.toml` at tt, ss_cold and ff_hot), whose rows are listed in the README. `make datasheet-plots` reruns the model and convert benches at the same corners for the plots and gives the same figures.
 - B: the flow bench on the routed and extracted logic (`make flow`, `doc/flow.md`), with continuous conversions.
 - C: `make model-mc`, record in `doc/model_mc.md`.
+- D: the modes bench with its over-range input swept, `signoff sim signoff/sar_adc.toml modes --corner CORNER --at vover=VALUES` at each corner (`doc/notes/modes-overrange-input.md`); 1.29 V is the least of the three corners' limits (1.29 V at ss_cold, 1.32 V at tt, 1.38 V at ff_hot).
 
-The transition levels behind DNL and INL are found by bisection in the model with its noise off, so they carry the mismatch-free weights of the extracted array at each corner. The mismatch of the MIM units is in run C only. Comparator noise is an estimate from .noise of the preamplifier at its balanced operating point, because ngspice has no periodic noise analysis, and is referred to VIN through alpha, the sampling capacitance over the whole top-plate capacitance (0.80 to 0.84). The offset is found by a binary search of VCM from the first decision on, as in a conversion, to 6 uV at the comparator. With the reset dummies of sar_sample the systematic offset is under 0.26 mV at VIN at every corner, and the eight mid-code inputs lie 0.28 to 0.50 LSB above the model's transitions, so every code is exact at every corner. The back-to-back range of the top plate comes from the convert bench, and the single-shot range from the modes bench, which ends conversions at codes 1023 and 0 with START low, raises PD in a conversion with most plates at VREF and converts 1 us after PD falls. The over-range figure of the modes bench is outside the input range and no row holds it.
+The transition levels behind DNL and INL are found by bisection in the model with its noise off, so they carry the mismatch-free weights of the extracted array at each corner. The mismatch of the MIM units is in run C only. Comparator noise is an estimate from .noise of the preamplifier at its balanced operating point, because ngspice has no periodic noise analysis, and is referred to VIN through alpha, the sampling capacitance over the whole top-plate capacitance (0.80 to 0.84). The offset is found by a binary search of VCM from the first decision on, as in a conversion, to 6 uV at the comparator. With the reset dummies of sar_sample the systematic offset is under 0.26 mV at VIN at every corner, and the eight mid-code inputs lie 0.28 to 0.50 LSB above the model's transitions, so every code is exact at every corner. The back-to-back range of the top plate comes from the convert bench, and the single-shot range from the modes bench, which ends conversions at codes 1023 and 0 with START low, raises PD in a conversion with most plates at VREF and converts 1 us after PD falls. The over-range figures of the modes bench are outside the input range and no row holds them. Above VREF the first trial takes the top plate below VCM by alpha times the excess, so an input above 1.29 V after a conversion of code 0 can forward-bias the junction of the top reset switch for a moment at ss_cold (-4.8 mV at 1.3 V), while every code stays right. The plates' falls are bm4's, the MSB plate, whose drop the modes bench holds to 10 mV at most.
 
 ### Across the wider corners
 
@@ -128,10 +132,10 @@ sar_ctrl is placed and routed by the kit's stock OpenROAD flow for sky130_fd_sc_
 
 | Parameter | Slow (ss, 1.60 V, 100 C) | Fast (ff, 1.95 V, -40 C) | Unit |
 |---|---|---|---|
-| Setup slack at 6.5 MHz | 28.470 | 29.989 | ns |
-| Hold slack | 0.528 | 0.210 | ns |
+| Setup slack at 6.5 MHz | 28.545 | 30.013 | ns |
+| Hold slack | 0.483 | 0.195 | ns |
 | Routing violations | 0 | | |
-| Block | 63.5 x 63.5 um, 33 flip-flops, 220 cells | | |
+| Block | 66.1 x 66.1 um, 33 flip-flops, 204 cells | | |
 
 The kit's Liberty for sky130_fd_sc_hd has no 125 C corner, so the slow timing corner is at 100 C.
 
@@ -174,6 +178,6 @@ Every logic pin has a sky130_fd_sc_hd__buf_2 inside the macro. The testbenches d
 
 ### Layout
 
-The capacitor array is drawn (`layout/sar_cdac.tcl`, 17012 um2, DRC clean and LVS matched) and the control logic is placed and routed (63.5 x 63.5 um). The sampling switches, drivers, comparator and bias are schematics with estimated wire loads, and have no layout yet, so the macro has no outline or pin placement for integration.
+The capacitor array is drawn (`layout/sar_cdac.tcl`, 17012 um2, DRC clean and LVS matched) and the control logic is placed and routed (66.1 x 66.1 um). The sampling switches, drivers, comparator and bias are schematics with estimated wire loads, and have no layout yet, so the macro has no outline or pin placement for integration.
 
 ![sar_cdac layout](sar_cdac_layout.png)

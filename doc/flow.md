@@ -27,12 +27,12 @@ The flow bench (`scripts/flow_bench.py`, command bench `flow`) reads the flow's 
 
 | Figure | Value |
 |---|---|
-| setup slack, slow | 28.470 ns |
-| setup slack, fast | 29.989 ns |
-| hold slack, slow | 0.528 ns |
-| hold slack, fast | 0.210 ns |
+| setup slack, slow | 28.545 ns |
+| setup slack, fast | 30.013 ns |
+| hold slack, slow | 0.483 ns |
+| hold slack, fast | 0.195 ns |
 | routing violations | 0 |
-| logic power at tt, 6.5 MHz | 19.79 uW |
+| logic power at tt, 6.5 MHz | 17.89 uW |
 
 All figures come from the routed and extracted layout. The worst setup path runs from released, the falling-edge flip-flop of the top-plate release, to rst, and has half a cycle less the output delay. The worst hold path is the second stage of the reset synchroniser, which the flow's hold margin sets.
 
@@ -40,10 +40,10 @@ All figures come from the routed and extracted layout. The worst setup path runs
 
 | Item | Value |
 |---|---|
-| die | 63.5 x 63.5 um |
-| cell area | 2150 um2, 54% of the core |
+| die | 66.1 x 66.1 um |
+| cell area | 2077 um2, 55% of the core |
 | flip-flops | 33 (31 dfrtp_1, 1 dfrtp_2, 1 dfrtn_1) |
-| logic cells | 220, of which 8 clkbuf_8 in the clock tree and 28 clkdlybuf4s15_1 and 2 dlygate4sd3_1 delay cells |
-| tap cells | 46 |
+| logic cells | 204, of which 8 clkbuf_8 in the clock tree and 28 clkdlybuf4s15_1 and 2 dlygate4sd3_1 delay cells |
+| tap cells | 48 |
 
-With the routed netlist, the powerdown testbench (`benches/powerdown.sp`, extracted array, other blocks as schematics) gives 1.88 uA at ff_hot against 5 uA in the CI run. A split of the same testbench by `scripts/powerdown_probe.py --split` (window 5 to 6 us) gave 1.74 uA in all, 0.315 uA of it in the logic cells and 1.33 uA in sar_driver, whose MSB-side gates leak more at ff_hot in their disabled state, which they now hold through power-down (doc/notes/ctrl-mode-changes.md). Before that change the testbench gave 0.837 uA, 0.277 uA of it in the logic. At tt the macro draws 0.0078 uA and at ss_cold 0.040 uA, which an earlier split put mostly in the two hold delay cells.
+With the routed netlist, the powerdown testbench (`benches/powerdown.sp`, extracted array, other blocks as schematics) gives 0.553 uA at ff_hot against 5 uA in the CI run. A split of the same testbench by `scripts/powerdown_probe.py --split` (window 3.7 to 4.7 us) puts 0.298 uA of it in the logic cells, 0.055 uA in the top-level buffers and 0.199 uA in the analog blocks, 0.019 uA of that in sar_driver (doc/notes/driver-enable-edges.md). Before the enable path of sar_driver was changed the testbench gave 1.88 uA, 1.33 uA of it in sar_driver and 0.314 uA in the logic. At tt the macro draws 0.0056 uA and at ss_cold 0.040 uA, which an earlier split put mostly in the two hold delay cells.
