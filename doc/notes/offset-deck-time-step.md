@@ -21,8 +21,12 @@ Neither figure is settled at 0.2 ns. The flip at the comparator moves by one or 
 | 0.05 ns | 0.21875 mV |
 | 0.1 ns | 0.21875 mV |
 | 0.2 ns | 0.20625 mV |
+| 0.25 ns | 0.23125 mV |
+| 0.3 ns | 0.23125 mV |
 | 0.5 ns | 0.23125 mV |
 | 1 ns | 0.23125 mV |
+
+The 0.25 and 0.3 ns rows were run later (`signoff sim signoff/sar_adc.toml offset --corner ff_hot --at tmax=0.25n`, and 0.3n), on the circuit with the enable path of sar_driver changed, which gives the same 0.23125 mV at 0.5 ns. Only 0.2 ns gives the old deck's figure, and that step costs 0.6 of the old deck's time, so the search stays at 0.5 ns, and the two runs of the table below that move by one or two search steps from the old deck stay a listed difference against the old figures.
 
 At 0.1 ns, the eight runs of the table below move from the 0.2 ns figures by up to 25 uV in four cases and from the 0.5 ns figures by 12.5 uV in four. The deck's 6 uV resolution is therefore finer than its numerical accuracy, which is about one search step, 0.016 mV at VIN. The injection step at ss_cold is 1.6, 0.4, 8.5, -4.7 and 6.8 uV for a step of the injection run of 0.05, 0.1, 0.2, 0.5 and 1 ns, so only its size against the -0.35 mV that the reset left there without the dummies carries meaning.
 
