@@ -36,7 +36,7 @@ vpd pd_src 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 set num_threads=1
 save v(CLK) v(START) v(xadc.top) v(xadc.x) v(xadc.bm4) v(xadc.smp) v(DONE) v(DOUT9) v(DOUT8) v(DOUT7) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0)
 * the error control sets the step at every edge, so the longest step is 5 ns rather than the
-* 1 ns of the print step. Codes, top plate and x moved by under 0.1 mV, the bm4 dip by 3 mV.
+* 1 ns of the print step. Codes stayed, top plate and x moved by under 0.1 mV, the bm4 dip by up to 2.6 mV.
 tran 1n 17.1u 0 5n
 
 compose ideal values 703 4 127 256 511 512 1019 767
