@@ -23,17 +23,25 @@ build/sar_ctrl_cosim.so: $(RTL)
 	cd build && ngspice vlnggen -- -sv --top-module sar_ctrl_cosim $(addprefix ../,$(RTL))
 	test -f $@
 
-layout: build/layout/sar_cdac.gds
+# drawn cells, one Magic script each
+DRAWN := sar_cdac
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-# the script reads the bridge size from the schematic
-build/layout/sar_cdac.gds: layout/sar_cdac.tcl spice/sar_cdac.spice
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/sar_cdac.tcl > build/layout/sar_cdac.log 2>&1 || (tail -20 build/layout/sar_cdac.log; exit 1)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
 	test -f $@
 
+# the array script reads the bridge size from the schematic
+build/layout/sar_cdac.gds: spice/sar_cdac.spice
+
 # by hand, not in CI
-layout-png: build/layout/sar_cdac.gds
-	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=doc/sar_cdac_layout.png
+layout-png: $(LAYOUTS)
+	for cell in $(DRAWN); do \
+		klayout -zz -r scripts/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; \
+	done
 
 spice/sar_cdac.spice: scripts/gen_cdac.py
 	python3 scripts/gen_cdac.py $@

@@ -39,6 +39,12 @@ rbl1 bl1 0 500
 rbl0 bl0 0 500
 
 * comparator front end as in the converter, latch in reset
+* the blocks' schematics are read here for the preamplifier's own configuration; under the
+* converter's configuration the sign-off supplies every block and these copies are dropped
+.include "$ROOT/spice/sar_sample.spice"
+.include "$ROOT/spice/sar_cdac.spice"
+.include "$ROOT/spice/sar_latch.spice"
+.include "$ROOT/spice/sar_bias.spice"
 xsample VIN VCM bm4 bm3 bm2 bm1 bm0 be top x smp smp_b rst VDD 0 sar_sample
 xcdac top x bm4 bm3 bm2 bm1 bm0 be bl4 bl3 bl2 bl1 bl0 0 sar_cdac
 xpreamp VCM top outp outn vbp pd VDD 0 sar_preamp
