@@ -55,6 +55,7 @@ FIGURE_ITEM = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=(\S+)")
 RANGE = re.compile(rf"({NUMBER})\.\.({NUMBER})")
 CLOSING = re.compile(r"Not a sign-off\. (.+); runs in (\S+)")
 ROW_LINE = re.compile(r"row (\S+), (met|missed)\b[^:]*: (.+)")
+RESULT_LINE = re.compile(r"(\S+) (\S+): (.*)")
 
 
 class RecordError(Exception):
@@ -73,29 +74,21 @@ class Requirement:
     stretch: bool = False
     magnitude: bool = False
 
-    def bounds(self, corner):
-        def resolve(bound):
-            if bound == "vdd":
-                return float(corner["vdd"])
-            return None if bound is None else float(bound)
-
-        return resolve(self.least), resolve(self.greatest)
-
     def margin(self, value, corner):
         """Distance of a value inside this limit at a corner, negative outside it."""
-        least, greatest = self.bounds(corner)
-        return margin(abs(value) if self.magnitude else value, least, greatest)
+        bounds = [float(corner["vdd"]) if bound == "vdd" else bound
+                  for bound in (self.least, self.greatest)]
+        return margin(abs(value) if self.magnitude else value, *bounds)
 
     def limit_text(self):
-        least = self.least
         greatest = "VDD" if self.greatest == "vdd" else self.greatest
         unit = f" {self.unit}" if self.unit and self.greatest != "vdd" else ""
         if self.magnitude:
             return f"magnitude at most {greatest}{unit}"
-        if least is not None and greatest is not None:
-            return f"{least} to {greatest}{unit}"
-        if least is not None:
-            return f"at least {least}{unit}"
+        if self.least is not None and greatest is not None:
+            return f"{self.least} to {greatest}{unit}"
+        if self.least is not None:
+            return f"at least {self.least}{unit}"
         return f"at most {greatest}{unit}"
 
 
@@ -111,7 +104,6 @@ class Record:
     row_verdicts: dict = field(default_factory=dict)
     failures: list = field(default_factory=list)
     netlists: str = ""
-    status: object = None
 
 
 def read_toml(path):
@@ -124,10 +116,7 @@ def read_toml(path):
 def gather(path, root):
     """Benches and rows of a configuration and of all that it includes."""
     data = read_toml(path)
-    benches = []
-    rows = []
-    if "include" in data:
-        benches, rows = gather(Path(root) / data["include"], root)
+    benches, rows = gather(Path(root) / data["include"], root) if "include" in data else ([], [])
     return benches + data.get("bench", []), rows + data.get("spec", [])
 
 
@@ -142,50 +131,27 @@ def load_config(path, root):
 
 
 def pick_requirements(rows, benches):
-    """Rows (the specification's and the project's own) that bear on these benches at a crossing."""
-    chosen = []
-    skipped = []
+    """Rows (the specification's and the project's own) and limits that bear on these benches."""
+    chosen, skipped = [], []
     for row in rows:
-        bench = row["figure"].split(".")[0]
-        if bench not in benches:
+        if row["figure"].split(".")[0] not in benches:
             continue
         if "corners" in row:
             skipped.append((row["name"], "held at " + ", ".join(row["corners"]) + " only"))
-            continue
-        if "samples" in row:
+        elif "samples" in row:
             skipped.append((row["name"], "a mismatch statistic at the typical corner"))
-            continue
-        chosen.append(Requirement(
-            name=row["name"],
-            figure=row["figure"],
-            least=row.get("min"),
-            greatest=row.get("max"),
-            unit=row.get("unit", ""),
-            source=f"row {row['name']}",
-            from_row=True,
-            stretch=bool(row.get("stretch", False)),
-        ))
+        else:
+            chosen.append(Requirement(row["name"], row["figure"], row.get("min"), row.get("max"),
+                                      row.get("unit", ""), f"row {row['name']}", from_row=True,
+                                      stretch=bool(row.get("stretch", False))))
     for figure, least, greatest, unit, section in ARCHITECTURE:
         if figure.split(".")[0] in benches:
-            chosen.append(Requirement(
-                name=figure,
-                figure=figure,
-                least=least,
-                greatest=greatest,
-                unit=unit,
-                source=f"sar_adc architecture, {section}",
-            ))
+            chosen.append(Requirement(figure, figure, least, greatest, unit,
+                                      f"sar_adc architecture, {section}"))
     for figure, greatest, unit, section, reason in MAGNITUDES:
         if figure.split(".")[0] in benches:
-            chosen.append(Requirement(
-                name=figure,
-                figure=figure,
-                least=None,
-                greatest=greatest,
-                unit=unit,
-                source=f"sar_adc architecture, {section} ({reason})",
-                magnitude=True,
-            ))
+            chosen.append(Requirement(figure, figure, None, greatest, unit,
+                                      f"sar_adc architecture, {section} ({reason})", magnitude=True))
     return chosen, skipped
 
 
@@ -208,13 +174,12 @@ def parse_value(text):
 def parse_figures(body):
     """Figures of a result line, or None when the line is a message."""
     # signoff sim cuts a long line short with "and N more"; the figures before it stand
-    body = re.sub(r" and \d+ more$", "", body)
-    items = body.split(", ")
-    if not all(FIGURE_ITEM.fullmatch(item) for item in items):
+    items = re.sub(r" and \d+ more$", "", body).split(", ")
+    matches = [FIGURE_ITEM.fullmatch(item) for item in items]
+    if not all(matches):
         return None
     figures = {}
-    for item in items:
-        name, text = FIGURE_ITEM.fullmatch(item).groups()
+    for name, text in (match.groups() for match in matches):
         if name in figures:
             raise ValueError(f"{name} is printed twice")
         try:
@@ -233,35 +198,30 @@ def read_log(record, log_path):
         record.failures.append(f"signoff sim left no log: {error}")
         return
     for number, line in enumerate(lines, 1):
+        row, closing, head = (pattern.fullmatch(line) for pattern in (ROW_LINE, CLOSING, RESULT_LINE))
         if not line.strip():
             continue
-        if line.startswith("row "):
-            row = ROW_LINE.fullmatch(line)
-            if row:
-                record.row_verdicts[row.group(1)] = (row.group(2), row.group(3))
-            else:
-                record.failures.append(f"line {number} of sim.log is not understood: `{line.strip()}`")
+        if row:
+            record.row_verdicts[row.group(1)] = (row.group(2), row.group(3))
             continue
-        closing = CLOSING.fullmatch(line)
         if closing:
             record.netlists = closing.group(1)
             continue
-        head = re.fullmatch(r"(\S+) (\S+): (.*)", line)
-        if not head or head.group(1) not in record.benches or head.group(2) not in names:
+        if (line.startswith("row ") or not head or head.group(1) not in record.benches
+                or head.group(2) not in names):
             record.failures.append(f"line {number} of sim.log is not understood: `{line.strip()}`")
             continue
         bench, corner, body = head.groups()
         if (bench, corner) in record.results:
             record.failures.append(f"{bench} at {corner} has a second result line (line {number})")
             continue
+        record.results[(bench, corner)] = {}
         try:
             figures = parse_figures(body)
         except ValueError as error:
-            record.results[(bench, corner)] = {}
             record.failures.append(f"{bench} at {corner}: {error}")
             continue
         if figures is None:
-            record.results[(bench, corner)] = {}
             record.failures.append(f"{bench} at {corner} failed: {body}")
         else:
             record.results[(bench, corner)] = figures
@@ -271,48 +231,44 @@ def read_log(record, log_path):
 
 def check_results(record, run):
     for bench in record.benches:
-        for corner in record.corners:
-            name = corner["name"]
-            if (bench, name) not in record.results:
-                record.failures.append(f"{bench} at {name} gave no result line (the bench did not run)")
-                record.results[(bench, name)] = {}
-                continue
-            figures = record.results[(bench, name)]
+        for corner in (corner["name"] for corner in record.corners):
+            if (bench, corner) not in record.results:
+                record.failures.append(f"{bench} at {corner} gave no result line (the bench did not run)")
+                record.results[(bench, corner)] = {}
+            figures = record.results[(bench, corner)]
             if not figures:
                 continue
             # a deck leaves run.log, a command bench command.log
-            folder = run / "sim" / "spec" / bench / name
-            if not ((folder / "run.log").is_file() or (folder / "command.log").is_file()):
-                record.failures.append(f"{bench} at {name} has no run.log or command.log")
+            folder = run / "sim" / "spec" / bench / corner
+            if not any((folder / log).is_file() for log in ("run.log", "command.log")):
+                record.failures.append(f"{bench} at {corner} has no run.log or command.log")
             for figure in FIGURES.get(bench, []):
                 value = figures.get(figure, "not printed")
                 if value is None:
-                    record.failures.append(f"{bench} at {name}: {figure} has no value")
+                    record.failures.append(f"{bench} at {corner}: {figure} has no value")
                 elif isinstance(value, str):
-                    record.failures.append(f"{bench} at {name}: {figure} {value}")
+                    record.failures.append(f"{bench} at {corner}: {figure} {value}")
 
 
 def read_values(record, path):
     """Values of the rows by row and corner, from values.csv."""
-    rows = {requirement.name for requirement in record.requirements
-            if requirement.from_row}
+    rows = {requirement.name for requirement in record.requirements if requirement.from_row}
     if not rows:
         return
     try:
         with open(path, newline="") as handle:
             reader = csv.DictReader(handle)
-            if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            if not {"row", "where", "value"} <= set(reader.fieldnames or []):
                 raise RecordError("no row, where and value columns")
             for number, line in enumerate(reader, 2):
                 if line["row"] not in rows:
                     continue
                 try:
                     value = float(line["value"])
-                    if not math.isfinite(value):
-                        raise ValueError
                 except (TypeError, ValueError):
-                    record.failures.append(
-                        f"line {number} of values.csv has no number for row {line['row']}")
+                    value = math.nan
+                if not math.isfinite(value):
+                    record.failures.append(f"line {number} of values.csv has no number for row {line['row']}")
                     continue
                 record.row_values.setdefault((line["row"], line["where"]), []).append(value)
     except (OSError, RecordError) as error:
@@ -321,24 +277,13 @@ def read_values(record, path):
 
 def margin(value, least, greatest):
     """Distance inside the limit, negative outside it."""
-    margins = []
-    if least is not None:
-        margins.append(value - least)
-    if greatest is not None:
-        margins.append(greatest - value)
-    return min(margins)
+    margins = [] if least is None else [value - least]
+    return min(margins + ([] if greatest is None else [greatest - value]))
 
 
 def worst(values, least, greatest, magnitude=False):
     """The value nearest its limit or farthest outside it; the first on a tie."""
-    def distance(value):
-        return margin(abs(value) if magnitude else value, least, greatest)
-
-    chosen = None
-    for value in values:
-        if chosen is None or distance(value) < distance(chosen):
-            chosen = value
-    return chosen
+    return min(values, key=lambda value: margin(abs(value) if magnitude else value, least, greatest))
 
 
 def judge(record):
@@ -348,54 +293,38 @@ def judge(record):
         bench, figure = requirement.figure.split(".")
         for corner in record.corners:
             name = corner["name"]
-            least, greatest = requirement.bounds(corner)
             if requirement.from_row:
                 values = record.row_values.get((requirement.name, name))
             else:
                 values = record.results.get((bench, name), {}).get(figure)
-                if not isinstance(values, list):
-                    values = None
+                values = values if isinstance(values, list) else None
             if not values:
                 verdicts[(requirement.name, name)] = ("not measured", None)
                 if requirement.from_row:
-                    record.failures.append(
-                        f"{requirement.name} ({requirement.figure}) not measured at {name}")
+                    record.failures.append(f"{requirement.name} ({requirement.figure}) not measured at {name}")
                 continue
-            value = worst(values, least, greatest, requirement.magnitude)
+            value = min(values, key=lambda value: requirement.margin(value, corner))
             if requirement.from_row:
                 verdicts[(requirement.name, name)] = ("value", value)
                 continue
-            if requirement.margin(value, corner) >= 0:
-                verdicts[(requirement.name, name)] = ("met", value)
-                continue
-            verdicts[(requirement.name, name)] = ("missed", value)
-            if requirement.stretch:
-                continue
-            unit = f" {requirement.unit}" if requirement.unit else ""
-            label = requirement.figure
-            if requirement.name != requirement.figure:
-                label = f"{requirement.name} ({requirement.figure})"
-            record.failures.append(
-                f"{label} missed at {name}: "
-                f"{number_text(value)}{unit} against {requirement.limit_text()}")
-    for requirement in record.requirements:
-        if requirement.from_row:
-            judge_row(record, requirement)
+            met = requirement.margin(value, corner) >= 0
+            verdicts[(requirement.name, name)] = ("met" if met else "missed", value)
+            if not met and not requirement.stretch:
+                unit = f" {requirement.unit}" if requirement.unit else ""
+                record.failures.append(f"{requirement.figure} missed at {name}: "
+                                       f"{number_text(value)}{unit} against {requirement.limit_text()}")
+
+    # a row of the configuration takes the verdict of signoff sim as it stands
+    for requirement in (item for item in record.requirements if item.from_row):
+        verdict = record.row_verdicts.get(requirement.name)
+        if verdict is None:
+            record.failures.append(f"signoff sim printed no verdict for row {requirement.name}")
+        elif verdict[0] == "missed" and not requirement.stretch:
+            record.failures.append(f"row {requirement.name} missed in signoff sim: {verdict[1]}")
     return verdicts
 
 
-def judge_row(record, requirement):
-    """A row of the configuration is judged by signoff sim, whose row line is taken as it stands."""
-    verdict = record.row_verdicts.get(requirement.name)
-    if verdict is None:
-        record.failures.append(f"signoff sim printed no verdict for row {requirement.name}")
-    elif verdict[0] == "missed" and not requirement.stretch:
-        record.failures.append(f"row {requirement.name} missed in signoff sim: {verdict[1]}")
-
-
 def number_text(value):
-    if value is None:
-        return ""
     if value == int(value) and abs(value) < 1e6:
         return str(int(value))
     return f"{value:.4g}"
@@ -406,33 +335,17 @@ def cell_text(value):
         return "no value"
     if isinstance(value, str):
         return "unreadable"
-    if len(value) == 2:
-        return f"{number_text(value[0])} to {number_text(value[1])}"
-    return number_text(value[0])
+    return " to ".join(number_text(item) for item in value)
 
 
-def corner_table(corners):
-    lines = [
-        "| Corner | Process | VDD (V) | Temperature (C) | Poly resistors | MIM |",
-        "|---|---|---|---|---|---|",
-    ]
-    for corner in corners:
-        res = corner.get("res", "typical")
-        cap = corner.get("cap", "typical")
-        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} "
-                     f"| {corner['temp']} | {res} | {cap} |")
-    return lines
+def table(head, rows):
+    return ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)] + \
+        ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
 
 
-def requirement_table(record, verdicts):
-    names = [corner["name"] for corner in record.corners]
-    lines = [
-        "| Figure | Limit | Source | " + " | ".join(names) + " | Worst |",
-        "|---|---|---|" + "---|" * len(names) + "---|",
-    ]
+def requirement_rows(record, verdicts):
     for requirement in record.requirements:
-        cells = []
-        judged = []
+        cells, judged = [], []
         for corner in record.corners:
             state, value = verdicts[(requirement.name, corner["name"])]
             if value is None:
@@ -447,34 +360,22 @@ def requirement_table(record, verdicts):
             verdict = record.row_verdicts.get(requirement.name)
             worst_cell = f"{verdict[0]}: {verdict[1]}" if verdict else "no verdict from signoff sim"
         elif judged:
-            lowest = min(judged, key=lambda item: item[0])
-            worst_cell = f"{number_text(lowest[1])} at {lowest[2]}"
+            _, value, name = min(judged, key=lambda item: item[0])
+            worst_cell = f"{number_text(value)} at {name}"
         source = requirement.source + (" (stretch)" if requirement.stretch else "")
-        lines.append(f"| {requirement.figure} | {requirement.limit_text()} "
-                     f"| {source} | " + " | ".join(cells) + f" | {worst_cell} |")
-    return lines
+        yield [requirement.figure, requirement.limit_text(), source, *cells, worst_cell]
 
 
-def bench_table(record, bench):
+def bench_rows(record, bench):
     figures = FIGURES.get(bench, [])
-    lines = [
-        "| Corner | " + " | ".join(figures) + " |",
-        "|---|" + "---|" * len(figures),
-    ]
     for corner in record.corners:
         result = record.results.get((bench, corner["name"]), {})
-        if not result:
-            cells = ["failed"] * len(figures)
-        else:
-            cells = [cell_text(result.get(figure, "")) if figure in result else "not printed"
-                     for figure in figures]
-        lines.append(f"| {corner['name']} | " + " | ".join(cells) + " |")
-    return lines
+        cells = [cell_text(result[figure]) if figure in result else "not printed" for figure in figures]
+        yield [corner["name"], *(cells if result else ["failed"] * len(figures))]
 
 
 def write_record(record, verdicts, config_path):
-    names = ", ".join(corner["name"] for corner in record.corners)
-    netlists = record.netlists or "not reported"
+    names = [corner["name"] for corner in record.corners]
     lines = [
         "# Corner crossings",
         "",
@@ -482,11 +383,13 @@ def write_record(record, verdicts, config_path):
         "edited by hand. Run the target again to remake it.",
         "",
         f"The benches {', '.join(record.benches)} are run with `signoff sim` at the crossing "
-        f"corners of {config_path} ({names}), which CI does not run. "
-        f"Netlists as signoff sim reported them: {netlists}.",
+        f"corners of {config_path} ({', '.join(names)}), which CI does not run. "
+        f"Netlists as signoff sim reported them: {record.netlists or 'not reported'}.",
         "",
     ]
-    lines += corner_table(record.corners)
+    lines += table(["Corner", "Process", "VDD (V)", "Temperature (C)", "Poly resistors", "MIM"],
+                   ([corner["name"], corner["process"], corner["vdd"], corner["temp"],
+                     corner.get("res", "typical"), corner.get("cap", "typical")] for corner in record.corners))
     lines += [
         "",
         "## Requirements",
@@ -497,15 +400,13 @@ def write_record(record, verdicts, config_path):
         "lines of the benches, and each cell gives its verdict and worst value at that crossing.",
         "",
     ]
-    lines += requirement_table(record, verdicts)
+    lines += table(["Figure", "Limit", "Source", *names, "Worst"], requirement_rows(record, verdicts))
     if record.skipped_rows:
         lines += ["", "Rows that bear on these benches but are not judged at a crossing:", ""]
         lines += [f"- {name}, {reason}" for name, reason in record.skipped_rows]
     lines += ["", "## Failures", ""]
-    if record.failures:
-        lines += [f"- {failure}" for failure in record.failures]
-    else:
-        lines.append("None. Every bench ran at every crossing, printed its figures and met its rows.")
+    lines += [f"- {failure}" for failure in record.failures] or \
+        ["None. Every bench ran at every crossing, printed its figures and met its rows."]
     lines += [
         "",
         "## Figures",
@@ -514,21 +415,9 @@ def write_record(record, verdicts, config_path):
         "for its own checks stay in its run.log.",
     ]
     for bench in record.benches:
-        deck = record.decks.get(bench, "")
-        lines += ["", f"### {bench} ({deck})", ""]
-        lines += bench_table(record, bench)
+        lines += ["", f"### {bench} ({record.decks.get(bench, '')})", ""]
+        lines += table(["Corner", *FIGURES.get(bench, [])], bench_rows(record, bench))
     return "\n".join(lines) + "\n"
-
-
-def read_status(record, path):
-    try:
-        text = Path(path).read_text().strip()
-        record.status = int(text)
-    except (OSError, ValueError):
-        record.failures.append("the exit status of signoff sim was not kept")
-        return
-    if record.status != 0:
-        record.failures.append(f"signoff sim exited with status {record.status}")
 
 
 def build_record(config_path, run, benches, root="."):
@@ -537,15 +426,18 @@ def build_record(config_path, run, benches, root="."):
     if unknown:
         raise RecordError(f"{config_path} has no bench {', '.join(unknown)}")
     requirements, skipped = pick_requirements(rows, benches)
-    record = Record(corners=corners, benches=list(benches), decks=decks,
-                    requirements=requirements, skipped_rows=skipped)
+    record = Record(corners, list(benches), decks, requirements, skipped)
     run = Path(run)
-    read_status(record, run / "sim.status")
+    try:
+        status = int((run / "sim.status").read_text().strip())
+        if status != 0:
+            record.failures.append(f"signoff sim exited with status {status}")
+    except (OSError, ValueError):
+        record.failures.append("the exit status of signoff sim was not kept")
     read_log(record, run / "sim.log")
     check_results(record, run)
     read_values(record, run / "sim" / "spec" / "values.csv")
-    verdicts = judge(record)
-    return record, verdicts
+    return record, judge(record)
 
 
 def main(argv=None):
@@ -561,8 +453,7 @@ def main(argv=None):
 
     try:
         if args.list_corners:
-            corners, _, _ = load_config(args.config, args.root)
-            print(",".join(corner["name"] for corner in corners))
+            print(",".join(corner["name"] for corner in load_config(args.config, args.root)[0]))
             return 0
         if not (args.run and args.benches and args.out):
             parser.error("--run, --benches and --out are needed")

@@ -207,13 +207,10 @@ def measures(log):
 
 def report(args, sources, log, raw, subckts):
     values = measures(log)
-    for line in log.splitlines():
-        if line.startswith(("powerdown:", "current_ua")):
-            print(line)
+    print("\n".join(line for line in log.splitlines() if line.startswith(("powerdown:", "current_ua"))))
     names, data = read_raw(raw)
     column = {name: k for k, name in enumerate(names)}
-    time = data[:, 0]
-    supply = -data[:, column["i(vdd)"]]
+    time, supply = data[:, 0], -data[:, column["i(vdd)"]]
 
     # windows, signed and rectified
     for index, window in enumerate(args.window):
@@ -233,31 +230,25 @@ def report(args, sources, log, raw, subckts):
 
     # current of each cell and block
     for index, window in enumerate(args.window if sources else []):
-        cells = []
-        for source in sources:
-            name = source.split(".")[-1]
-            key = f"cell_{name}_{index}"
-            if key not in values:
-                raise ProbeError(f"{key} was not measured")
-            cells.append((values[key], source))
+        missing = [source for source in sources if f"cell_{source.split('.')[-1]}_{index}" not in values]
+        if missing:
+            raise ProbeError(f"{missing[0]} was not measured in window {window}")
+        cells = sorted(((values[f"cell_{source.split('.')[-1]}_{index}"], source) for source in sources), reverse=True)
         groups = {"analog blocks": 0.0, "top-level buffers": 0.0, "logic cells": 0.0}
         for value, source in cells:
-            if source.startswith("v.xadc.xctrl."):
-                groups["logic cells"] += value
-            elif source.split("vs_")[-1] in BLOCKS:
-                groups["analog blocks"] += value
-            else:
-                groups["top-level buffers"] += value
+            cell = source.split("vs_")[-1]
+            group = "logic cells" if source.startswith("v.xadc.xctrl.") else \
+                "analog blocks" if cell in BLOCKS else "top-level buffers"
+            groups[group] += value
         print(f"window {window}: " + ", ".join(f"{group} {value * 1e6:.4g} uA" for group, value in groups.items()))
-        for value, source in sorted(cells, reverse=True)[:args.top]:
+        for value, source in cells[:args.top]:
             print(f"  {source.split('vs_')[-1]:10s} {value * 1e9:9.3f} nA")
 
     # nodes between the rails
-    vdd = float(np.max(data[:, column["v(vdd)"]])) if "v(vdd)" in column else None
-    for item in args.nodes_at:
-        at = seconds(item)
-        if vdd is None:
-            raise ProbeError("v(vdd) was not saved")
+    if args.nodes_at and "v(vdd)" not in column:
+        raise ProbeError("v(vdd) was not saved")
+    for at in (seconds(item) for item in args.nodes_at):
+        vdd = float(np.max(data[:, column["v(vdd)"]]))
         k = int(np.argmin(abs(time - at)))
         between = [(name, data[k, index]) for name, index in column.items()
                    if name.startswith("v(") and args.margin < data[k, index] < vdd - args.margin]
