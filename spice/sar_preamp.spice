@@ -13,8 +13,16 @@ xp1 outn inp tail VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2.5 nf=10 as=17.4 ad=1
 xp2 outp inn tail VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2.5 nf=10 as=17.4 ad=17.4 ps=122.9 pd=122.9 $ 300 um2 for offset, l for ro
 
 * loads
-xr1 outn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=66 $ gain over 10, narrow for low cap
-xr2 outp VSS VSS sky130_fd_pr__res_high_po w=0.35 l=66 $ gain over 10, narrow for low cap
+* each load is drawn as four series segments interleaved with the other load's; every segment has
+* its own contact heads (about 0.7 kOhm), so 4 x 15.75 um give the resistance of one 66 um piece
+xr1a outn r1a VSS sky130_fd_pr__res_high_po w=0.35 l=15.75 $ gain over 10, narrow for low cap, quarter of the load
+xr1b r1a r1b VSS sky130_fd_pr__res_high_po w=0.35 l=15.75 $ quarter of the load
+xr1c r1b r1c VSS sky130_fd_pr__res_high_po w=0.35 l=15.75 $ quarter of the load
+xr1d r1c VSS VSS sky130_fd_pr__res_high_po w=0.35 l=15.75 $ quarter of the load
+xr2a outp r2a VSS sky130_fd_pr__res_high_po w=0.35 l=15.75 $ gain over 10, narrow for low cap, quarter of the load
+xr2b r2a r2b VSS sky130_fd_pr__res_high_po w=0.35 l=15.75 $ quarter of the load
+xr2c r2b r2c VSS sky130_fd_pr__res_high_po w=0.35 l=15.75 $ quarter of the load
+xr2d r2c VSS VSS sky130_fd_pr__res_high_po w=0.35 l=15.75 $ quarter of the load
 
 * overdrive clamp
 * the clamp limits the differential swing in overdrive, so the loaded input device stays near saturation and the tail node is not left charged high after the overdrive
