@@ -93,6 +93,9 @@ drc off
 snap internal
 
 # devices
+# Each half of an input device is two fingers of 30 um with the drain between them, so that the
+# drain area of a device is the schematic's. With one row of gate contacts the generator moves the
+# device 0.18 um (pfet) or 0.155 um (nfet) away from the contacts, and the offsets below include it.
 set pair [generate pair sky130_fd_pr__pfet_01v8_lvt w 30 l 2.5 nf 2 topc 1 botc 0]
 set dummy [generate dummy sky130_fd_pr__pfet_01v8_lvt w 30 l 2.5 nf 1 topc 1 botc 0]
 set tail [generate tail sky130_fd_pr__pfet_01v8 w 12 l 2 nf 10 topc 1 botc 0]
@@ -129,7 +132,8 @@ place xref $reference 5.0 53.5 v
 place xoff $pullup -4.0 49.0 90
 place xpdp $inverter_p -8.0 49.0 90
 
-# sinks in two rows about the channel that holds the output buses, diode in the middle of the upper row
+# sinks in two rows about the channel that holds the output buses, B A D B A over A B A B A B,
+# with A the outn sinks, B the outp sinks and D their diode
 set sink_top -41.3
 set sink_bottom -52.4
 set sink_pitch 3.0
@@ -271,7 +275,7 @@ set head_top [expr {$load_y + $head}]
 foreach {net side bus} [list outn 1 $outn_bus outp -1 $outp_bus] {
     set x [expr {$side * $quad_x}]
     via12 $x $exit_y
-    vwire m3 $x $head_top $exit_y 0.4
+    vwire m3 $x $head_top $exit_y 0.3
     via2 $x $bus
     via12 $x $head_top
 }

@@ -1,0 +1,27 @@
+# Preamplifier drawn: systematic offset
+
+With the preamplifier extracted, the systematic offset at VIN moves by 0.125 mV, more than the 0.1 mV that the drawn comparator may move it. The offset testbench at tt without mismatch (`signoff sim CONFIG offset --corner tt --samples 0`) gives:
+
+| Configuration | input_offset_mv | comparator_offset_mv | injection_mv |
+|---|---|---|---|
+| converter, array extracted, preamplifier schematic | 0.1134 | 0.0938 | 0.0008 |
+| converter with the preamplifier's layout key, both extracted | 0.2382 | 0.1938 | 0.0029 |
+| the same with `--schematic`, every block schematic | 0.1107 | 0.0938 | 0.0038 |
+
+The comparator offset moved by 100 uV, eight steps of the search.
+
+## Cause
+
+The shift follows the coupling between each output and its input device's gate, 9.5 fF from outp to inn (the top plate) and 9.4 fF from outn to inp (VCM), which Magic extracts from the pair's drain contacts (see the note on the drawn preamplifier's time constant). The run deck with the extracted preamplifier, edited by hand:
+
+| Capacitors kept | input_offset_mv |
+|---|---|
+| all but the couplings from the outputs to the inputs | 0.1140 |
+| the couplings from the outputs to the inputs only | 0.3749 |
+| all | 0.2382 |
+
+The two couplings are equal within 2 %, but the inputs are not: the top plate floats through the decisions and keeps what is coupled into it, while VCM is held by its source. The coupling scales with the pair's width and is present in any drawing of the pair, so the layout cannot remove it.
+
+## Mismatch
+
+The offset testbench over 30 mismatch samples at tt with the extracted preamplifier (`--samples 30`) gives a mean of -0.03 mV and a sigma of 1.20 mV, -3.61 to 3.56 mV as mean and 3 sigma, against -5.16 to 4.70 mV in the last run with the schematic. The untrimmed goal becomes 3.61 + 0.24 = 3.85 mV of 7 mV. The extracted netlist lists the pair's fingers, its dummies and the load segments as devices of their own, so the kit draws a new set of samples, and the change is not a change of the circuit.
