@@ -22,6 +22,19 @@ The shift follows the coupling between each output and its input device's gate, 
 
 The two couplings are equal within 2 %, but the inputs are not: the top plate floats through the decisions and keeps what is coupled into it, while VCM is held by its source. The coupling scales with the pair's width and is present in any drawing of the pair, so the layout cannot remove it.
 
+## Attempts
+
+The coupling carries the kick of the latch's input devices, which arrives on both outputs as the latch clock rises, into both inputs of the pair. The inputs do not return alike, so a smaller kick gives a smaller shift. The latch's input devices were varied on both netlists (offset testbench at tt, no mismatch, schematic latch, preamplifier extracted against schematic):
+
+| Input devices of sar_latch | Schematic (mV) | Preamplifier extracted (mV) | Shift (mV) |
+|---|---|---|---|
+| w=5 l=1, as drawn | 0.113 | 0.238 | 0.125 |
+| w=3 l=1 | 0.113 | 0.238 | 0.125 |
+| w=4 l=0.75 | 0.053 | 0.192 | 0.139 |
+| w=2 l=0.5 | 0.008 | 0.054 | 0.046 |
+
+Only the smallest devices bring the shift within 0.1 mV, and with them the latch testbench decides wrongly at every decision at ff_hot (0.25 LSB straight at the latch). A cascode on the pair's drains would keep the kick off the pair's gates, but with its gate on VSS it breaks the recovery at one crossing (note on the drawn preamplifier's time constant). The shift stays at 0.125 mV, over the 0.1 mV allowed, and is listed in signoff/pending. The search steps are 12.5 uV at the comparator, about 15 uV at VIN.
+
 ## Mismatch
 
 The offset testbench over 30 mismatch samples at tt with the extracted preamplifier (`--samples 30`) gives a mean of -0.03 mV and a sigma of 1.20 mV, -3.61 to 3.56 mV as mean and 3 sigma, against -5.16 to 4.70 mV in the last run with the schematic. The untrimmed goal becomes 3.61 + 0.24 = 3.85 mV of 7 mV. The extracted netlist lists the pair's fingers, its dummies and the load segments as devices of their own, so the kit draws a new set of samples, and the change is not a change of the circuit.
