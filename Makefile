@@ -24,7 +24,7 @@ build/sar_ctrl_cosim.so: $(RTL)
 	test -f $@
 
 # drawn cells, one Magic script each
-DRAWN := sar_cdac sar_sample
+DRAWN := sar_cdac sar_sample sar_preamp
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 layout: $(LAYOUTS)
