@@ -95,7 +95,7 @@ convert: cosim
 
 # block benches, startup, convert, drivers, carries and modes at every crossing corner, outside CI
 JOBS ?= $(shell nproc)
-CROSSING_BENCHES := preamp recovery latch bias leakage startup convert drivers carries modes
+CROSSING_BENCHES := preamp recovery latch sample bias leakage startup convert drivers carries modes
 CROSSING_CONFIG := corners/crossings.toml
 CROSSING_CORNERS = $(shell python3 scripts/crossings.py --config $(CROSSING_CONFIG) --list-corners)
 
