@@ -40,7 +40,9 @@ build/layout/sar_cdac.gds: spice/sar_cdac.spice
 # by hand, not in CI
 layout-png: $(LAYOUTS)
 	for cell in $(DRAWN); do \
-		klayout -zz -r scripts/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; \
+		layers=$$( [ $$cell = sar_cdac ] && echo routing || echo devices ); \
+		klayout -zz -r scripts/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png \
+			-rd layers=$$layers || exit 1; \
 	done
 
 spice/sar_cdac.spice: scripts/gen_cdac.py
