@@ -24,7 +24,7 @@ build/sar_ctrl_cosim.so: $(RTL)
 	test -f $@
 
 # drawn cells, one Magic script each
-DRAWN := sar_cdac
+DRAWN := sar_cdac sar_latch
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 layout: $(LAYOUTS)
