@@ -4,7 +4,7 @@ The latch testbench feeds the latch alone with a 0.29 mV difference of alternati
 
 ## Cause
 
-The d nodes of the latch hold only a few femtofarads, so the latch is far more sensitive to unequal wiring than to a common load. In the offset deck (`signoff sim ... offset --corner tt`, schematic latch with one capacitor added, extracted array) 0.1 fF on d1 moved input_offset_mv from 0.113 to -0.779 mV and 1 fF on o1 moved it to -3.621 mV, while 2 fF on both d nodes or both o nodes, or 5 fF on both inputs, left it at 0.113 mV. A search of the flip of the latch alone, in a deck that is not kept, gave about 0.1 mV at its input for each aF of difference between d1 and d2.
+The d nodes of the latch hold only a few femtofarads, so the latch is far more sensitive to unequal wiring than to a common load. In the offset deck at tt (the schematic latch with one capacitor added, the array extracted, no mismatch) 0.1 fF on d1 moved input_offset_mv from 0.113 to -0.779 mV and 1 fF on o1 moved it to -3.621 mV, while 2 fF on both d nodes or both o nodes, or 5 fF on both inputs, left it at 0.113 mV. A search of the flip of the latch alone, in a deck that is not kept, gave about 0.1 mV at its input for each aF of difference between d1 and d2.
 
 Magic couples shapes of one layer up to 8 um apart, and the A B B A pair maps each input device onto itself in the mirror, so d1 and d2 cannot be mirror images of each other. The extracted cell showed these differences:
 
