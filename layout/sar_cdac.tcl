@@ -1,6 +1,7 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sar_cdac.tcl
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root layout draw.tcl]
 set out [file join $root build layout sar_cdac.gds]
 
 # the bridge size is read from the schematic, which scripts/gen_cdac.py writes
@@ -73,23 +74,6 @@ set bar_pitch 1.4
 set bar_clear 2.2
 set edge 1.8
 set tap_y 0.8
-
-proc um {value} { return [format %.3fum $value] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc pin {name layer x y index} {
-    box [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port make $index
-}
 
 # odd columns are mirrored, so that top electrodes face top electrodes and strips face strips
 proc mirrored {column} { return [expr {$column % 2}] }

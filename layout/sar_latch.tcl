@@ -1,6 +1,7 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sar_latch.tcl
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root layout draw.tcl]
 set out [file join $root build layout sar_latch.gds]
 
 # device rows and the channels of their source/drain and gate stubs
@@ -137,23 +138,6 @@ set riser_half 0.2
 set via2_reach 0.19
 set pad_half 0.16
 set gate_offset 0.3
-
-proc um {value} { return [format %.3fum $value] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc pin {name layer x y index} {
-    box [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port make $index
-}
 
 proc mirror_net {net} {
     if {[info exists ::mirror($net)]} { return $::mirror($net) }

@@ -1,14 +1,8 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sar_preamp.tcl
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root layout draw.tcl]
 set out [file join $root build layout sar_preamp.gds]
-
-proc um {value} { return [format %.3fum $value] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
 
 # a wire of a given width between two points on one axis
 proc hwire {layer x1 x2 y width} {
@@ -41,12 +35,6 @@ proc via2 {x y} {
 proc via12 {x y {along v}} {
     via1 $x $y $along
     via2 $x $y
-}
-
-proc pin {name layer x y index} {
-    box [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port make $index
 }
 
 # tap strips: diffusion, contact, local interconnect and metal 1 along x or y

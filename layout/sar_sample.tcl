@@ -1,6 +1,7 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sar_sample.tcl
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root layout draw.tcl]
 set out [file join $root build layout sar_sample.gds]
 
 # x is in the frame of the array, so that the plate pins sit under the array's bars and the top
@@ -34,23 +35,6 @@ set drop_y 6.2
 set track_first 11.8
 set track_pitch 0.8
 set top_y 16.6
-
-proc um {value} { return [format %.3fum $value] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc pin {name layer x y index} {
-    box [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port make $index
-}
 
 # kit device, drawn once: returns its cell, width and height in um
 proc generate {device name args} {
