@@ -56,7 +56,9 @@ op
 let vbias = v(vbp)
 let kick = 1000*v(xbias.kick)
 echo "vbp $&vbias V, kick $&kick mV"
-let tail = 1000*(@m.xpreamp.xt1.msky130_fd_pr__pfet_01v8[vds] - @m.xpreamp.xt1.msky130_fd_pr__pfet_01v8[vdsat])
+* the tail units repeat xp1 of the bias core at the same gate voltage and current, so xp1 gives
+* their vdsat; the drawn preamplifier has no fixed device names
+let tail = 1000*(v(VDDP) - v(xpreamp.tail) - @m.xbias.xp1.msky130_fd_pr__pfet_01v8[vdsat])
 let core = vector(4)
 let core[0] = 1000*(@m.xbias.xp1.msky130_fd_pr__pfet_01v8[vds] - @m.xbias.xp1.msky130_fd_pr__pfet_01v8[vdsat])
 let core[1] = 1000*(@m.xbias.xp2.msky130_fd_pr__pfet_01v8[vds] - @m.xbias.xp2.msky130_fd_pr__pfet_01v8[vdsat])

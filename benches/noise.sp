@@ -44,6 +44,12 @@ xcdac top x bm4 bm3 bm2 bm1 bm0 be bl4 bl3 bl2 bl1 bl0 0 sar_cdac
 xpreamp VCM top outp outn vbp pd VDD 0 sar_preamp
 xlatch outp outn latch_clk comp comp_b VDD 0 sar_latch
 xbias pd vbp VDD 0 sar_bias
+
+* one load segment on its own, for the check that poly resistors make noise; the loads inside
+* the drawn preamplifier have no fixed device names
+vcheck check_src 0 dc 0 ac 0
+xcheck check_src check 0 sky130_fd_pr__res_high_po w=0.35 l=15.75
+ccheck check 0 1p
 cw_top top 0 10f
 cw_vcm VCM 0 10f
 cw_vbp vbp 0 20f
@@ -79,26 +85,25 @@ echo "gain = $&gain"
 set alpha = "$&alpha"
 set gain = "$&gain"
 
+* a poly resistor must show its thermal noise, which res_xhigh_po loses: the segment with
+* 1 pF gives sqrt(kT/C), 64 uV at 27 C
+noise v(check) vcheck dec 20 100 1g 1
+let polynoise = 1e6*onoise_total
+echo "poly_noise_uv = $&polynoise"
+if polynoise < 30
+  echo "noise: the poly resistor makes no noise"
+  quit 1
+end
+
 * 100 Hz is the inverse of a 4096-sample record at 500 kS/s, so slower flicker noise counts as offset;
 * 1 GHz is far above the preamplifier pole (about 40 MHz) and above what the latch can follow
 noise v(outp,outn) vplates dec 20 100 1g 1
 let output = onoise_total
 
-* the poly loads must show their thermal noise, which res_xhigh_po loses
-let loads = sqrt(onoise_total_r.xpreamp.xr1.rbody^2 + onoise_total_r.xpreamp.xr1.rhead^2 + onoise_total_r.xpreamp.xr2.rbody^2 + onoise_total_r.xpreamp.xr2.rhead^2)
-let share = 100*(loads/output)^2
-echo "the res_high_po loads give $&share % of the output noise power"
-if share < 0.1
-  echo "noise: the poly loads make no noise"
-  quit 1
-end
-
 let input = 1e6*output/$gain
 let atvin = input/$alpha
-let loadinput = 1e6*loads/$gain
 echo "output noise $&output V rms"
 echo "input_noise_uv = $&input"
 echo "vin_noise_uv = $&atvin"
-echo "load_noise_uv = $&loadinput"
 .endc
 .end
