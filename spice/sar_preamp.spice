@@ -9,8 +9,14 @@ xt5 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 as=6.96 ad=6.96 ps=48.58 p
 
 * input pair
 * bulk tied to VDD on purpose: the body effect keeps the tail high enough at ff_hot for the outputs to stay in saturation
-xp1 outn inp tail VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2.5 nf=10 as=17.4 ad=17.4 ps=122.9 pd=122.9 $ 300 um2 for offset, l for ro
-xp2 outp inn tail VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2.5 nf=10 as=17.4 ad=17.4 ps=122.9 pd=122.9 $ 300 um2 for offset, l for ro
+xp1 n1 inp tail VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2.5 nf=10 as=17.4 ad=17.4 ps=122.9 pd=122.9 $ 300 um2 for offset, l for ro
+xp2 n2 inn tail VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2.5 nf=10 as=17.4 ad=17.4 ps=122.9 pd=122.9 $ 300 um2 for offset, l for ro
+
+* cascodes, gate on VSS
+* they keep the pair's drain and its gate-edge coupling off the outputs; w=4.5 leaves the pair 0.38 V
+* and the cascode 0.18 V at fs, 1.62 V, 125 C, the corner with the least headroom
+xc1 outn VSS n1 VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.5 as=1.305 ad=1.305 ps=9.58 pd=9.58 $ small drain on the output
+xc2 outp VSS n2 VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.5 as=1.305 ad=1.305 ps=9.58 pd=9.58 $ small drain on the output
 
 * loads
 * each load is drawn as four series segments interleaved with the other load's; every segment has
@@ -30,7 +36,8 @@ xcl1 outp outp outn VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.
 xcl2 outn outn outp VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ narrow, off for small residues
 
 * partial current sinks
-* the sinks take half of the branch current out of the loads, which lowers the output common mode for the same load resistance; they track vbp
+* the six sinks a side take 60 % of the branch current out of the loads, which lowers the output common mode
+* for the same load resistance and leaves the cascodes their headroom; they track vbp
 xref nb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ quarter of a bias unit, l=4 so that nb settles quickly after pd
 xnd nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit, long for low noise
 xs1a outn nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
@@ -38,11 +45,13 @@ xs1b outn nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=
 xs1c outn nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
 xs1d outn nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
 xs1e outn nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
+xs1f outn nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
 xs2a outp nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
 xs2b outp nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
 xs2c outp nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
 xs2d outp nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
 xs2e outp nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
+xs2f outp nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
 
 * power-down
 * vbp is pulled to VDD here as well as in the bias block, so the tail is off even with vbp left floating
