@@ -93,16 +93,17 @@ set inverter_p [generate inverter_p sky130_fd_pr__pfet_01v8 w 0.42 l 0.15 nf 1 t
 set sink [generate sink sky130_fd_pr__nfet_01v8 w 2 l 8 nf 1 topc 1 botc 0]
 set clamp [generate clamp sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.5 nf 1 topc 1 botc 0]
 set small_n [generate small_n sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 topc 1 botc 0]
+set cascode [generate cascode sky130_fd_pr__pfet_01v8_lvt w 4.5 l 0.5 nf 1 topc 1 botc 0]
 set segment [generate segment sky130_fd_pr__res_high_po_0p35 l 15.75 nx 1]
 
-# input quad: A (inp, drain outn) B (inn, drain outp) over B A, sources at the outer regions
+# input quad: A (inp, drain n1) B (inn, drain n2) over B A, sources at the outer regions
 set quad_x 4.2
 set quad_y 16.2
 set finger 2.79
 set half_w 15.0
 set dummy_x 9.675
 set ring_x 12.6
-set ring_bottom -34.4
+set ring_bottom -35.4
 set ring_top 61.0
 place xa_top $pair -$quad_x $quad_y
 place xb_top $pair $quad_x $quad_y
@@ -113,6 +114,15 @@ foreach side {-1 1} {
     place xdummy_bottom_$side $dummy [expr {$side * $dummy_x}] -$quad_y v
 }
 
+# cascodes in a row under the quad, gate contacts towards the axis, xc2 the mirror image of xc1
+set cascode_y -34.1
+set cascode_pitch 5.4
+foreach {name side orient} {xc2 -1 90 xc1 1 90h} {
+    set x [expr {$side * ($quad_x - 0.18)}]
+    place $name $cascode $x $cascode_y $orient
+    place xdummy_cascode_$side $cascode [expr {$x + $side * $cascode_pitch}] $cascode_y $orient
+}
+
 # tail row of five units of two fingers, and the bias reference beside the power-down devices above it
 set tail_y 40.0
 place xtail $tail 0 $tail_y
@@ -120,14 +130,14 @@ place xref $reference 5.0 53.5 v
 place xoff $pullup -4.0 49.0 90
 place xpdp $inverter_p -8.0 49.0 90
 
-# sinks in two rows about the channel that holds the output buses, B A D B A over A B A B A B,
+# sinks in two rows about the channel that holds the output buses, A B A D B A B over A B A B A B,
 # with A the outn sinks, B the outp sinks and D their diode
-set sink_top -41.3
-set sink_bottom -52.4
+set sink_top -42.3
+set sink_bottom -53.4
 set sink_pitch 3.0
-set outn_bus -46.4
-set outp_bus -47.4
-set upper_sinks {-2 outp -1 outn 0 nb 1 outp 2 outn}
+set outn_bus -47.4
+set outp_bus -48.4
+set upper_sinks {-3 outn -2 outp -1 outn 0 nb 1 outp 2 outn 3 outp}
 set lower_sinks {-3 outn -2 outp -1 outn 0 outp 1 outn 2 outp}
 foreach {slot net} $upper_sinks {
     place xsink_u$slot $sink [expr {$slot * $sink_pitch}] $sink_top 90
@@ -135,14 +145,15 @@ foreach {slot net} $upper_sinks {
 foreach {slot net} $lower_sinks {
     place xsink_l$slot $sink [expr {($slot + 0.5) * $sink_pitch}] $sink_bottom 90
 }
-place xcl1 $clamp 9.6 -46.8
-place xcl2 $clamp -9.6 -46.8
-place xnoff $small_n -13.0 -40.0 v
-place xpdn $small_n -13.0 -50.0
+set clamp_x 10.4
+place xcl1 $clamp $clamp_x -47.8
+place xcl2 $clamp -$clamp_x -47.8
+place xnoff $small_n -13.0 -41.0 v
+place xpdn $small_n -13.0 -51.0
 
 # loads: four segments each, D A B B A B A A B D, A the outn load and B the outp load
 set load_pitch 1.68
-set load_y -69.0
+set load_y -70.0
 set head 8.9
 for {set p 0} {$p < 10} {incr p} {
     place xload_$p $segment [expr {($p - 4.5) * $load_pitch}] $load_y
@@ -165,6 +176,8 @@ foreach side {-1 1} {
     set x2 [expr {$side * $ring_x}]
     rect m1 $x1 [expr {$quad_y - $half_w}] $x2 [expr {$quad_y + $half_w + 0.435}]
     rect m1 $x1 [expr {-$quad_y + $half_w}] $x2 [expr {-$quad_y - $half_w - 0.435}]
+    set x1 [expr {$side * ($quad_x + $cascode_pitch - 2.685)}]
+    rect m1 $x1 [expr {$cascode_y - 0.51}] $x2 [expr {$cascode_y + 0.51}]
 }
 
 # gate strips of the quad, on the outer side of each row
@@ -246,7 +259,7 @@ via2 -$contact_x $inn_bottom
 vwire m3 -$contact_x $inn_bottom -$gate_y 0.4
 via12 -$contact_x -$gate_y h
 
-# outputs cross between the rows: outn on metal 1, outp on metal 2
+# drains cross between the rows: n1 on metal 1, n2 on metal 2
 set edge [expr {$quad_y - $half_w}]
 rect m1 [expr {-$quad_x - 0.115}] 0.25 [expr {-$quad_x + 0.115}] [expr {$edge + 0.1}]
 rect m1 [expr {-$quad_x - 0.115}] 0.25 [expr {$quad_x + 0.115}] 0.48
@@ -257,20 +270,36 @@ hwire m2 -$quad_x $quad_x -0.45 0.2
 vwire m2 -$quad_x -[expr {$edge + 0.25}] -0.35 0.2
 via1 -$quad_x -[expr {$edge + 0.25}]
 
-# output trunks from the bottom row's drains down past the sinks to the loads
+# n1 and n2 from the bottom row's drains to the cascode sources, over the input buses
 set exit_y [expr {-$quad_y - $half_w + 0.3}]
+set cascode_source [expr {$cascode_y + 0.395}]
+set cascode_drain [expr {$cascode_y - 0.395}]
+foreach side {-1 1} {
+    set x [expr {$side * $quad_x}]
+    via12 $x $exit_y
+    vwire m3 $x $cascode_source $exit_y 0.3
+    via12 $x $cascode_source h
+}
+
+# cascode gates joined across the axis and taken to the substrate tap below the ring
+hwire m1 -1.745 1.745 $cascode_y 0.23
+via1 0 $cascode_y h
+vwire m2 0 -37.0 $cascode_y 0.2
+via1 0 -37.0 h
+
+# output trunks from the cascode drains down past the sinks to the loads
 set head_top [expr {$load_y + $head}]
 foreach {net side bus} [list outn 1 $outn_bus outp -1 $outp_bus] {
     set x [expr {$side * $quad_x}]
-    via12 $x $exit_y
-    vwire m3 $x $head_top $exit_y 0.3
+    via12 $x $cascode_drain h
+    vwire m3 $x $head_top $cascode_drain 0.3
     via2 $x $bus
     via12 $x $head_top
 }
 
 # output buses, with the clamps at their ends
-hwire m2 -9.995 9.205 $outn_bus 0.2
-hwire m2 -9.205 9.995 $outp_bus 0.2
+hwire m2 [expr {-$clamp_x - 0.395}] [expr {$clamp_x - 0.395}] $outn_bus 0.2
+hwire m2 [expr {-$clamp_x + 0.395}] [expr {$clamp_x + 0.395}] $outp_bus 0.2
 foreach {slot net} $upper_sinks {
     set x [expr {$slot * $sink_pitch}]
     set drain [expr {$sink_top - 4.145}]
@@ -282,7 +311,7 @@ foreach {slot net} $upper_sinks {
         vwire m1 $x $bus $drain 0.23
         via1 $x $bus
     }
-    vwire m1 $x [expr {$sink_top + 4.145}] -36.0 0.23
+    vwire m1 $x [expr {$sink_top + 4.145}] -37.0 0.23
     via1 [expr {$x + 1.135}] $sink_top
 }
 foreach {slot net} $lower_sinks {
@@ -291,51 +320,50 @@ foreach {slot net} $lower_sinks {
     set bus [expr {$net eq "outn" ? $outn_bus : $outp_bus}]
     vwire m1 $x $drain $bus 0.23
     via1 $x $bus
-    vwire m1 $x [expr {$sink_bottom - 4.145}] -57.6 0.23
+    vwire m1 $x [expr {$sink_bottom - 4.145}] -58.6 0.23
     via1 [expr {$x + 1.135}] $sink_bottom
 }
 foreach {side source drain} {1 outn outp -1 outp outn} {
-    set x [expr {$side * 9.6}]
+    set x [expr {$side * $clamp_x}]
     set s [expr {$x - $side * 0.395}]
     set d [expr {$x + $side * 0.395}]
-    via1 $s -46.955
-    vwire m2 $s -46.955 [expr {$source eq "outn" ? $outn_bus : $outp_bus}] 0.2
-    via1 $d -46.955
-    vwire m2 $d -46.955 [expr {$drain eq "outn" ? $outn_bus : $outp_bus}] 0.2
-    rect m1 $x -46.9 [expr {$d + $side * 0.115}] -46.45
+    via1 $s -47.955
+    vwire m2 $s -47.955 [expr {$source eq "outn" ? $outn_bus : $outp_bus}] 0.2
+    via1 $d -47.955
+    vwire m2 $d -47.955 [expr {$drain eq "outn" ? $outn_bus : $outp_bus}] 0.2
+    rect m1 $x -47.9 [expr {$d + $side * 0.115}] -47.45
 }
 
 # nb: gate buses of both sink rows, the diode, the reference and the power-down pull-down
-hwire m2 -10.8 [expr {2 * $sink_pitch + 1.295}] $sink_top 0.2
-hwire m2 -10.8 [expr {2.5 * $sink_pitch + 1.295}] $sink_bottom 0.2
-vwire m2 -10.8 $sink_bottom -39.845 0.2
-hwire m2 [expr {2 * $sink_pitch + 1.135}] 16.0 $sink_top 0.2
+hwire m2 -11.6 16.0 $sink_top 0.2
+hwire m2 -11.6 [expr {2.5 * $sink_pitch + 1.295}] $sink_bottom 0.2
+vwire m2 -11.6 $sink_bottom -40.845 0.2
 via2 16.0 $sink_top
 vwire m3 16.0 $sink_top 57.0 0.4
 
 # power-down nfets: nb pull-down and the pd inverter
-via1 -12.78 -39.845
-hwire m2 -12.78 -10.8 -39.845 0.2
-vwire m1 -13.22 -39.845 -36.0 0.23
-via1 -13.0 -40.33 h
-hwire m2 -16.0 -13.0 -40.33 0.2
-via2 -16.0 -40.33
-vwire m1 -13.22 -50.155 -57.6 0.23
-via1 -13.0 -49.67 h
-hwire m2 -16.0 -13.0 -49.67 0.2
-via2 -16.0 -49.67
-via1 -12.78 -50.155
-hwire m2 -17.0 -12.78 -50.155 0.2
-via2 -17.0 -50.155
-vwire m3 -16.0 -49.67 50.4 0.4
-vwire m3 -17.0 -50.155 47.8 0.4
+via1 -12.78 -40.845
+hwire m2 -12.78 -11.6 -40.845 0.2
+vwire m1 -13.22 -40.845 -37.0 0.23
+via1 -13.0 -41.33 h
+hwire m2 -16.0 -13.0 -41.33 0.2
+via2 -16.0 -41.33
+vwire m1 -13.22 -51.155 -58.6 0.23
+via1 -13.0 -50.67 h
+hwire m2 -16.0 -13.0 -50.67 0.2
+via2 -16.0 -50.67
+via1 -12.78 -51.155
+hwire m2 -17.0 -12.78 -51.155 0.2
+via2 -17.0 -51.155
+vwire m3 -16.0 -50.67 50.4 0.4
+vwire m3 -17.0 -51.155 47.8 0.4
 
 # substrate taps at VSS
-foreach y {-36.0 -57.6 -81.0} {
+foreach y {-37.0 -58.6 -82.0} {
     tap p -14.5 [expr {$y - 0.3}] 14.5 [expr {$y + 0.3}]
 }
 foreach side {-1 1} {
-    tap p [expr {$side * 14.5 - 0.3}] -81.3 [expr {$side * 14.5 + 0.3}] -35.7
+    tap p [expr {$side * 14.5 - 0.3}] -82.3 [expr {$side * 14.5 + 0.3}] -36.7
 }
 
 # loads: series links at the heads, dummies and the VSS ends to the taps
@@ -350,10 +378,10 @@ foreach {a b} {6 7 2 3} {
     hwire m1 [load_x $a] [load_x $b] [expr {$head_bottom - 0.6}] 0.25
 }
 foreach p {0 1 8 9} {
-    vwire m1 [load_x $p] $head_top -57.6 0.25
+    vwire m1 [load_x $p] $head_top -58.6 0.25
 }
 foreach p {0 9} {
-    vwire m1 [load_x $p] $head_bottom -81.0 0.25
+    vwire m1 [load_x $p] $head_bottom -82.0 0.25
 }
 
 # ports, in the order of the schematic
@@ -364,7 +392,7 @@ pin outn m3 $quad_x [expr {$head_top + 1.0}] 4
 pin vbp m1 -10.5 $vbp_y 5
 pin pd m3 -16.0 0 6
 pin VDD m1 0 [expr {$ring_top + 0.15}] 7
-pin VSS m1 0 -80.85 8
+pin VSS m1 0 -81.85 8
 
 file mkdir [file dirname $out]
 gds write $out
