@@ -26,14 +26,17 @@ The largest part is 9.5 fF from each output to the gate of its input device (inn
 
 Without its coupling capacitors the extracted netlist gives 3.26 ns at tt against 3.30 ns for the schematic, so the devices as drawn match the schematic.
 
+## What it did to the converter
+
+With the drawn preamplifier in every converter bench, the carries bench at ss_cold put the transition into code 512 0.28 LSB above the model's (carry_dnl 0.25 LSB, carry_model_diff 0.27 LSB), and `make crossings` found the same at ss, 1.62 V, 125 C (0.30 and 0.27 LSB), fs, 1.62 V, 125 C and ff, 1.98 V, 125 C with high poly resistance. That transition is set by the first decision, which follows the MSB trial, whose plates settle last because of the drivers' soft start. The preamplifier then has the rest of the half cycle to settle, which a 5.7 ns time constant does not give it. With the 16 fF on each output that do not couple to an input removed by hand from the extracted netlist, the carries bench gave 0.10 and 0.075 LSB at ss_cold; with the couplings to the inputs removed instead, 0.20 and 0.175 LSB. The recovery testbench made five wrong decisions at two hot crossings, because the drawn preamplifier moved the comparator offset above the 0.3 mV residue of that testbench (0.33 mV at the comparator at ff, 1.98 V, 125 C, high poly resistance).
+
 ## Attempts
 
-No placement of the pair brings the row within 4 ns, since the couplings of the pair alone leave 4.9 ns at ss_cold. Two changes of the circuit were tried on the schematic (preamplifier testbench on the block's own configuration, and the recovery testbench at the crossings, `signoff sim ... --schematic`). Neither is kept.
-
 1. The drawn cell as it stands: 5.03, 5.66 and 4.49 ns at tt, ss_cold and ff_hot, 6.25 ns at ss, 1.62 V, 125 C.
-2. An lvt pmos cascode on each drain of the pair, gate on VSS, which takes the pair's drain capacitance off the outputs. With w=3 l=0.5 the schematic gives 2.04, 2.27 and 2.58 ns, gain 11.7, 11.6 and 11.0. At fs, 1.62 V, 125 C the gain falls to 9.80 and the recovery testbench reads 355 uV against 240 uV, because the cascode holds the loaded input device's drain high in an overdrive and drives it into deep triode. A wider cascode (w=6 and 10) lowers its source and brings the recovery to 109 and 94 uV there, but it then leaves the cascode in triode at that crossing, where the time constant rises to 4.26 and 5.32 ns. With its gate on VSS the cascode has no window that holds at every corner, since the output common mode runs from 0.36 V at ss_cold to 0.56 V at ff_hot. A cascode needs a gate bias that tracks the output common mode, which is a new branch of the bias.
-3. Input devices of sar_latch at w=2 l=0.5 in place of w=5 l=1, which take about 30 fF of gate off each output. The schematic time constant falls from 3.33 to 2.98 ns at tt (without them at all it is 2.89 ns), so the drawn cell would still be over 4 ns. With the smaller devices the latch testbench decides wrongly at every decision at ff_hot.
+2. An lvt pmos cascode on each drain of the pair, gate on VSS, which takes the pair's drain capacitance off the outputs. With w=3 l=0.5 the schematic gives 2.04, 2.27 and 2.58 ns, gain 11.7, 11.6 and 11.0. At fs, 1.62 V, 125 C the gain falls to 9.80 and the recovery testbench reads 355 uV against 240 uV, because the cascode holds the loaded input device's drain high in an overdrive and drives it into deep triode. A wider cascode (w=6 and 10) lowers its source and brings the recovery to 109 and 94 uV there, but leaves the cascode in triode at that crossing, where the time constant rises to 4.26 and 5.32 ns. The output common mode runs from 0.36 V at ss_cold to 0.56 V at ff_hot, which leaves a cascode with its gate on VSS no window at that crossing.
+3. Input devices of sar_latch at w=2 l=0.5 in place of w=5 l=1, which take about 30 fF of gate off each output. The schematic time constant falls from 3.33 to 2.98 ns at tt, so the drawn cell would still be over 4 ns, and with the smaller devices the latch testbench decides wrongly at every decision at ff_hot.
+4. The cascode of attempt 2 at w=4.5 l=0.5, with a sixth sink unit a side. The sinks then take 60 % of the branch current and the output common mode falls by a fifth (0.30 V at ss_cold, 0.46 V at ff_hot, 0.43 V at fs, 1.62 V, 125 C), which gives the cascode 0.18 V at that crossing and leaves the pair 0.38 V. On the schematic, with the drawn latch as load, the recovery testbench reads 4 to 63 uV with no wrong decision and the gain is 10.5 to 11.6 at the three corners and the seven crossings. The drawn cell gives 3.35, 3.76 and 3.98 ns at tt, ss_cold and ff_hot (`signoff run signoff/sar_preamp.toml`), and its outputs carry 11.3 fF of wiring each, against about 27 fF before. This is kept.
 
 ## What follows
 
-The row stays open with the drawn figure, 5.66 ns at ss_cold, in signoff/pending. The converter's own rows are held with the drawn preamplifier, and the recovery testbench at the crossings is the figure that the time constant serves.
+The row is met on the drawn cell with 25 ps to spare at ff_hot, where the cascode has the least headroom. The crossings record gives the time constant at the crossings and the converter rows with the drawn preamplifier.
