@@ -12,11 +12,25 @@ xt5 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 as=6.96 ad=6.96 ps=48.58 p
 xp1 n1 inp tail VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2.5 nf=10 as=17.4 ad=17.4 ps=122.9 pd=122.9 $ 300 um2 for offset, l for ro
 xp2 n2 inn tail VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2.5 nf=10 as=17.4 ad=17.4 ps=122.9 pd=122.9 $ 300 um2 for offset, l for ro
 
-* cascodes, gate on VSS
-* they keep the pair's drain and its gate-edge coupling off the outputs; w=4.5 leaves the pair 0.38 V
-* and the cascode 0.18 V at fs, 1.62 V, 125 C, the corner with the least headroom
-xc1 outn VSS n1 VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.5 as=1.305 ad=1.305 ps=9.58 pd=9.58 $ small drain on the output
-xc2 outp VSS n2 VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.5 as=1.305 ad=1.305 ps=9.58 pd=9.58 $ small drain on the output
+* cascodes
+* they keep the pair's drain and its gate-edge coupling off the outputs
+xc1 outn cg n1 VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.5 as=1.305 ad=1.305 ps=9.58 pd=9.58 $ small drain on the output
+xc2 outp cg n2 VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.5 as=1.305 ad=1.305 ps=9.58 pd=9.58 $ small drain on the output
+
+* cascode gate bias
+* a quarter bias unit into eight load segments puts cg 0.12 V above VSS at ss_cold, 0.15 V at tt and
+* 0.20 V at ff_hot, so that the cascodes keep their drain-source voltage at 125 C, where their threshold
+* falls while the output common mode rises; with the gates on VSS the drawn preamplifier took 5.6 ns
+* at ff, 1.98 V, 125 C with high poly resistance
+xlift cg vbp VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ quarter of a bias unit, as xref, off with pd
+xg1 cg g1 VSS sky130_fd_pr__res_high_po w=0.35 l=15.75 $ the load segment, about 15 kOhm
+xg2 g1 g2 VSS sky130_fd_pr__res_high_po w=0.35 l=15.75 $ the load segment
+xg3 g2 g3 VSS sky130_fd_pr__res_high_po w=0.35 l=15.75 $ the load segment
+xg4 g3 g4 VSS sky130_fd_pr__res_high_po w=0.35 l=15.75 $ the load segment
+xg5 g4 g5 VSS sky130_fd_pr__res_high_po w=0.35 l=15.75 $ the load segment
+xg6 g5 g6 VSS sky130_fd_pr__res_high_po w=0.35 l=15.75 $ the load segment
+xg7 g6 g7 VSS sky130_fd_pr__res_high_po w=0.35 l=15.75 $ the load segment
+xg8 g7 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=15.75 $ the load segment
 
 * loads
 * each load is drawn as four series segments interleaved with the other load's; every segment has
