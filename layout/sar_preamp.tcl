@@ -36,6 +36,12 @@ proc via12 {x y {along v}} {
     via1 $x $y $along
     via2 $x $y
 }
+# metal 3 is stretched along x to its minimum area
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m3 [expr {$x - 0.35}] [expr {$y - 0.2}] [expr {$x + 0.35}] [expr {$y + 0.2}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
 
 # tap strips: diffusion, contact, local interconnect and metal 1 along x or y
 proc tap {kind x1 y1 x2 y2} {
@@ -127,6 +133,7 @@ foreach {name side orient} {xc2 -1 90 xc1 1 90h} {
 set tail_y 40.0
 place xtail $tail 0 $tail_y
 place xref $reference 5.0 53.5 v
+place xlift $reference 0 53.5 v
 place xoff $pullup -4.0 49.0 90
 place xpdp $inverter_p -8.0 49.0 90
 
@@ -157,6 +164,12 @@ set load_y -70.0
 set head 8.9
 for {set p 0} {$p < 10} {incr p} {
     place xload_$p $segment [expr {($p - 4.5) * $load_pitch}] $load_y
+}
+
+# cascode gate chain above the n-well, on the load pitch with a dummy at each end
+set chain_y 73.0
+for {set p 0} {$p < 10} {incr p} {
+    place xchain_$p $segment [expr {($p - 4.5) * $load_pitch}] $chain_y
 }
 select clear
 
@@ -221,6 +234,10 @@ via1 2.855 57.0
 hwire m2 2.855 16.0 57.0 0.2
 via2 16.0 57.0
 
+# xlift: gate from the vbp strip, source up to the ring
+vwire m1 0 $vbp_y [expr {53.5 - 6.2}] 0.23
+vwire m1 2.145 59.0 $ring_top 0.23
+
 # power-down pull-up of vbp and the pd inverter's pfet
 vwire m1 -4.2 $vbp_y 48.8 0.23
 vwire m1 -4.0 49.2 $ring_top 0.23
@@ -281,11 +298,9 @@ foreach side {-1 1} {
     via12 $x $cascode_source h
 }
 
-# cascode gates joined across the axis and taken to the substrate tap below the ring
+# cascode gates joined across the axis
 hwire m1 -1.745 1.745 $cascode_y 0.23
 via1 0 $cascode_y h
-vwire m2 0 -37.0 $cascode_y 0.2
-via1 0 -37.0 h
 
 # output trunks from the cascode drains down past the sinks to the loads
 set head_top [expr {$load_y + $head}]
@@ -383,6 +398,52 @@ foreach p {0 1 8 9} {
 foreach p {0 9} {
     vwire m1 [load_x $p] $head_bottom -82.0 0.25
 }
+
+# cascode gate chain, cg at the foot of the first segment
+# The last segment's foot reaches VSS on metal 1 laid over the dummy beside it. Without that wire
+# the dummy would be a ninth segment in series.
+set chain_top [expr {$chain_y + $head}]
+set chain_bottom [expr {$chain_y - $head}]
+set chain_tap [expr {$chain_y + 11.4}]
+foreach {a b} {1 2 3 4 5 6 7 8} {
+    hwire m1 [load_x $a] [load_x $b] [expr {$chain_top + 0.6}] 0.25
+}
+foreach {a b} {2 3 4 5 6 7 8 9} {
+    hwire m1 [load_x $a] [load_x $b] [expr {$chain_bottom - 0.6}] 0.25
+}
+foreach p {0 9} {
+    vwire m1 [load_x $p] $chain_bottom $chain_tap 0.25
+}
+tap p -9.0 [expr {$chain_tap - 0.3}] 9.0 [expr {$chain_tap + 0.3}]
+
+# cg from the chain and xlift down the axis on metal 4 to the cascode gates
+# On the axis it crosses the inp and inn buses alike and passes no output.
+set cg_y 59.2
+via1 [load_x 1] $chain_bottom
+vwire m2 [load_x 1] $cg_y $chain_bottom 0.2
+hwire m2 [expr {[load_x 1] - 0.1}] 0 $cg_y 0.2
+via1 -2.145 $cg_y
+foreach y [list $cg_y $cascode_y] {
+    via2 0 $y
+    via3 0 $y
+}
+vwire m4 0 $cascode_y $cg_y 0.3
+
+# The cascode gates lie nearer the inn crossing than the inp one. This stub beside the inp
+# crossing evens out the coupling of cg to the two inputs.
+set balance_y -31.9
+via2 0 $balance_y
+via3 0 $balance_y
+hwire m2 -0.5 0.5 $balance_y 0.2
+
+# VSS up the right side to the chain's tap
+set vss_x 17.0
+set vss_bottom -40.0
+hwire m1 8.5 $vss_x $chain_tap 0.4
+via12 $vss_x $chain_tap
+vwire m3 $vss_x $vss_bottom $chain_tap 0.4
+via12 $vss_x $vss_bottom
+hwire m1 14.5 $vss_x $vss_bottom 0.4
 
 # ports, in the order of the schematic
 pin inp m3 -$input_x [expr {$ring_top + 1.0}] 1
