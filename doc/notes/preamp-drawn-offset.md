@@ -44,3 +44,8 @@ The drawn latch moves the offset the other way, by -0.045 mV on its own (note on
 The offset testbench over 30 mismatch samples at tt with the extracted preamplifier (`--samples 30`) gives a mean of -0.03 mV and a sigma of 1.20 mV, -3.61 to 3.56 mV as mean and 3 sigma, against -5.16 to 4.70 mV in the last run with the schematic. The untrimmed goal becomes 3.61 + 0.24 = 3.85 mV of 7 mV. The extracted netlist lists the pair's fingers, its dummies and the load segments as devices of their own, so the kit draws a new set of samples, and the change is not a change of the circuit.
 
 With the sampler, the preamplifier and the latch all extracted, the same 30 samples give -4.84 to 5.82 mV (`signoff sim signoff/sar_adc.toml offset --corner tt`), so the untrimmed goal is 5.82 + 0.18 = 6.00 mV of 7 mV. The drawn latch adds its halves and dummies to the device list, which again gives new draws.
+
+## With the cascodes
+
+The cascodes keep the kick of the latch off the pair's gates. With every block drawn, the preamplifier with its cascodes and their gate bias, the offset testbench at tt gives 0.0076 mV against 0.0074 mV with every block as a schematic, a shift of 0.0002 mV, and the 30 samples give -3.87 to 4.29 mV, so the untrimmed goal is 4.30 mV of 7 mV (`signoff sim signoff/sar_adc.toml offset --corner tt`, with `--samples 0 --schematic` for the schematic).
+

@@ -37,6 +37,8 @@ With the drawn preamplifier in every converter bench, the carries bench at ss_co
 3. Input devices of sar_latch at w=2 l=0.5 in place of w=5 l=1, which take about 30 fF of gate off each output. The schematic time constant falls from 3.33 to 2.98 ns at tt, so the drawn cell would still be over 4 ns, and with the smaller devices the latch testbench decides wrongly at every decision at ff_hot.
 4. The cascode of attempt 2 at w=4.5 l=0.5, with a sixth sink unit a side. The sinks then take 60 % of the branch current and the output common mode falls by a fifth (0.30 V at ss_cold, 0.46 V at ff_hot, 0.43 V at fs, 1.62 V, 125 C), which gives the cascode 0.18 V at that crossing and leaves the pair 0.38 V. On the schematic, with the drawn latch as load, the recovery testbench reads 4 to 63 uV with no wrong decision and the gain is 10.5 to 11.6 at the three corners and the seven crossings. The drawn cell gives 3.35, 3.76 and 3.98 ns at tt, ss_cold and ff_hot (`signoff run signoff/sar_preamp.toml`), and its outputs carry 11.3 fF of wiring each, against about 27 fF before. This is kept.
 
+5. The cascode of attempt 4 at the crossings: `make crossings` with the drawn cell gave 4.95 ns at ss, 1.62 V, 125 C, 4.70 ns at ff, 1.62 V, 125 C, 5.78 ns at fs, 1.62 V, 125 C and 5.57 ns at ff, 1.98 V, 125 C with high poly resistance, and the carries bench missed at the last (carry_dnl 0.204 LSB, carry_model_diff 0.125 LSB) and by 0.001 LSB at the first. At 125 C the cascode's threshold falls while the output common mode rises, so with its gate on VSS it is left near 0.2 V and n1's capacitance comes back onto the output. The gates now sit on cg, which a quarter bias unit (xlift) feeds into eight load segments: 0.12 V at ss_cold, 0.15 V at tt and 0.20 V at ff_hot, rising with temperature as the bias current does. With seven segments (an ideal lift of 0.15 V on the extracted netlist gave the same) the carries bench still read 0.154 LSB at ff, 1.98 V, 125 C with high poly resistance; with nine the gain fell to 10.02 at fs, 1.62 V, 125 C; eight give 0.103 LSB and a gain of 10.21 there (extracted netlist of attempt 4 with the bias added by hand). The drawn cell with the bias gives 3.29, 3.75 and 3.17 ns at tt, ss_cold and ff_hot (`signoff run signoff/sar_preamp.toml`).
+
 ## What follows
 
-The row is met on the drawn cell with 25 ps to spare at ff_hot, where the cascode has the least headroom. The crossings record gives the time constant at the crossings and the converter rows with the drawn preamplifier.
+The row is met on the drawn cell at the three corners. The crossings record gives the time constant and the converter rows at the crossings with every block drawn.
