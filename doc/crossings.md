@@ -22,30 +22,30 @@ A row of the configuration (the specification's or the project's own) shows its 
 |---|---|---|---|---|---|---|---|---|---|---|
 | convert.max_error_lsb | at most 2 LSB | row conversion | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met: 0 LSB (at most 2) at ss_hot_lv; 7 values from 0 to 0 |
 | startup.ibias_ratio | 0.95 to 1.05 | row bias_startup | 1 | 1 | 1 | 1 | 1 | 1 | 1 | met: 0.999999 (at least 0.95, at most 1.05) at ff_hot_lv; 7 values from 1 to 1 |
-| convert.top_min_v | at least 0 V | row top_plate_low | 0.1266 | 0.1659 | 0.1013 | 0.1344 | 0.1168 | 0.1515 | 0.146 | met: 0.101324 V (at least 0) at sf_cold_lv; 7 values from 0.10132 to 0.16593 |
-| convert.x_min_v | at least 0 V | row x_node_low | 0.4858 | 0.4717 | 0.4584 | 0.4729 | 0.4705 | 0.4842 | 0.452 | met: 0.452029 V (at least 0) at ff_res_high; 7 values from 0.45203 to 0.48582 |
-| convert.top_max_v | at most 1.62 V | row top_plate_high | 1.371 | 1.319 | 1.334 | 1.34 | 1.357 | 1.353 | 1.347 | met: 1.3711 V (at most 1.62) at ss_hot_lv; 7 values from 1.3187 to 1.3711 |
-| convert.x_max_v | at most 1.95 V | row x_node_high | 1.824 | 1.83 | 1.792 | 1.813 | 1.826 | 1.843 | 1.835 | met: 1.84319 V (at most 1.95) at fs_hot_lv; 7 values from 1.7922 to 1.8432 |
-| carries.carry_dnl_max_lsb | at most 0.15 LSB | row carry_dnl | 0.151 | 0.054 | 0.052 | 0.102 | 0.052 | 0.102 | 0.204 | missed: 0.204 LSB (at most 0.15) at ff_res_high; 7 values from 0.052 to 0.204, 2 outside |
-| carries.carry_model_diff_max_lsb | at most 0.1 LSB | row carry_model_diff | 0.0752 | 0.0252 | 0.0255 | 0.0751 | 0.0251 | 0.0746 | 0.1249 | missed: 0.1249 LSB (at most 0.1) at ff_res_high; 7 values from 0.0251 to 0.1249, 1 outside |
-| drivers.settle_max_lsb | at most 0.25 LSB | row driver_settling | 0.201 | 0.1353 | 0.004693 | 0.131 | 0.06059 | 0.1975 | 0.1472 | met: 0.20096 LSB (at most 0.25) at ss_hot_lv; 7 values from 0.0046933 to 0.20096 |
-| modes.top_min_v | at least 0 V | row modes_top_low | 0.1229 | 0.1626 | 0.0976 | 0.1309 | 0.1132 | 0.148 | 0.1426 | met: 0.0975999 V (at least 0) at sf_cold_lv; 7 values from 0.0976 to 0.16264 |
-| modes.top_max_v | at most 1.62 V | row modes_top_high | 1.381 | 1.322 | 1.338 | 1.343 | 1.437 | 1.377 | 1.35 | met: 1.43656 V (at most 1.62) at fs_cold_lv; 7 values from 1.3221 to 1.4366 |
-| modes.x_min_v | at least 0 V | row modes_x_low | 0.4342 | 0.4164 | 0.394 | 0.4184 | 0.4065 | 0.4316 | 0.3928 | met: 0.392847 V (at least 0) at ff_res_high; 7 values from 0.39285 to 0.43418 |
-| modes.x_max_v | at most 1.95 V | row modes_x_high | 1.814 | 1.816 | 1.787 | 1.804 | 1.812 | 1.828 | 1.822 | met: 1.82783 V (at most 1.95) at fs_hot_lv; 7 values from 1.7872 to 1.8278 |
-| modes.pd_bm4_drop_mv | at most 10 mV | row modes_pd_bm4_drop | 0.002 | 0.001 | 0.029 | 0.001 | 0.049 | 0.003 | -0.002 | met: 0.049 mV (at most 10) at fs_cold_lv; 7 values from -0.002 to 0.049 |
-| modes.launch_bm4_drop_mv | at most 10 mV | row modes_launch_bm4_drop | 4.196 | 3.686 | 4.572 | 4.144 | 5.081 | 4.118 | 3.75 | met: 5.08106 mV (at most 10) at fs_cold_lv; 7 values from 3.6861 to 5.0811 |
-| preamp.gain | at least 10 | sar_adc architecture, Blocks | met 11.77 | met 10.82 | met 11.63 | met 11.7 | met 11.52 | met 10.67 | met 11.58 | 10.67 at fs_hot_lv |
-| preamp.tau_ns | at most 4 ns | sar_adc architecture, Blocks | missed 4.954 | missed 4.695 | met 3.84 | missed 4.294 | met 3.713 | missed 5.784 | missed 5.565 | 5.784 at fs_hot_lv |
+| convert.top_min_v | at least 0 V | row top_plate_low | 0.136 | 0.1746 | 0.1153 | 0.1499 | 0.1231 | 0.1565 | 0.1547 | met: 0.115306 V (at least 0) at sf_cold_lv; 7 values from 0.11531 to 0.17465 |
+| convert.x_min_v | at least 0 V | row x_node_low | 0.4864 | 0.4725 | 0.4584 | 0.4737 | 0.4706 | 0.4848 | 0.4525 | met: 0.452464 V (at least 0) at ff_res_high; 7 values from 0.45246 to 0.48641 |
+| convert.top_max_v | at most 1.62 V | row top_plate_high | 1.371 | 1.318 | 1.334 | 1.34 | 1.357 | 1.352 | 1.346 | met: 1.37084 V (at most 1.62) at ss_hot_lv; 7 values from 1.3181 to 1.3708 |
+| convert.x_max_v | at most 1.95 V | row x_node_high | 1.824 | 1.83 | 1.792 | 1.813 | 1.826 | 1.843 | 1.835 | met: 1.8432 V (at most 1.95) at fs_hot_lv; 7 values from 1.7922 to 1.8432 |
+| carries.carry_dnl_max_lsb | at most 0.15 LSB | row carry_dnl | 0.1 | 0.0537 | 0.052 | 0.102 | 0.052 | 0.052 | 0.104 | met: 0.104 LSB (at most 0.15) at ff_res_high; 7 values from 0.052 to 0.104 |
+| carries.carry_model_diff_max_lsb | at most 0.1 LSB | row carry_model_diff | 0.075 | 0.075 | 0.0253 | 0.0751 | 0.0252 | 0.0252 | 0.075 | met: 0.0751 LSB (at most 0.1) at sf_hot_lv; 7 values from 0.0252 to 0.0751 |
+| drivers.settle_max_lsb | at most 0.25 LSB | row driver_settling | 0.2274 | 0.1139 | 0.03243 | 0.1523 | 0.08363 | 0.183 | 0.1673 | met: 0.227413 LSB (at most 0.25) at ss_hot_lv; 7 values from 0.032427 to 0.22741 |
+| modes.top_min_v | at least 0 V | row modes_top_low | 0.1325 | 0.1714 | 0.112 | 0.1466 | 0.1196 | 0.1531 | 0.1514 | met: 0.111968 V (at least 0) at sf_cold_lv; 7 values from 0.11197 to 0.17141 |
+| modes.top_max_v | at most 1.62 V | row modes_top_high | 1.381 | 1.321 | 1.337 | 1.343 | 1.436 | 1.378 | 1.349 | met: 1.43636 V (at most 1.62) at fs_cold_lv; 7 values from 1.3214 to 1.4364 |
+| modes.x_min_v | at least 0 V | row modes_x_low | 0.4352 | 0.4176 | 0.3941 | 0.4198 | 0.4067 | 0.4325 | 0.3936 | met: 0.393599 V (at least 0) at ff_res_high; 7 values from 0.3936 to 0.43519 |
+| modes.x_max_v | at most 1.95 V | row modes_x_high | 1.814 | 1.816 | 1.787 | 1.804 | 1.812 | 1.828 | 1.821 | met: 1.82777 V (at most 1.95) at fs_hot_lv; 7 values from 1.7872 to 1.8278 |
+| modes.pd_bm4_drop_mv | at most 10 mV | row modes_pd_bm4_drop | 0.002 | 0.001 | 0.019 | 0.001 | 0.029 | 0.003 | -0.002 | met: 0.029 mV (at most 10) at fs_cold_lv; 7 values from -0.002 to 0.029 |
+| modes.launch_bm4_drop_mv | at most 10 mV | row modes_launch_bm4_drop | 4.191 | 3.675 | 4.573 | 4.146 | 5.085 | 4.114 | 3.729 | met: 5.08506 mV (at most 10) at fs_cold_lv; 7 values from 3.6751 to 5.0851 |
+| preamp.gain | at least 10 | sar_adc architecture, Blocks | met 11.52 | met 10.33 | met 11.63 | met 11.4 | met 11.52 | met 10.21 | met 11.56 | 10.21 at fs_hot_lv |
+| preamp.tau_ns | at most 4 ns | sar_adc architecture, Blocks | missed 4.63 | met 3.768 | met 3.831 | missed 4.107 | met 3.668 | missed 4.567 | missed 4.743 | 4.743 at ff_res_high |
 | latch.decision_ns | at most 30 ns | sar_adc architecture, Blocks | met 7.856 | met 5.575 | met 14.4 | met 7.009 | met 12.4 | met 6.359 | met 3.529 | 14.4 at sf_cold_lv |
-| sample.error_lsb | at most 0.25 LSB | sar_adc architecture, The drawn blocks | met 0.0008533 | met 0.002487 | met 2.117e-05 | met 0.00176 | met 3.516e-05 | met 0.00757 | met 0.001227 | 0.00757 at fs_hot_lv |
-| bias.settle_ns | at most 500 ns | sar_adc architecture, Blocks | met 481.1 | met 456.3 | met 360.5 | met 426.8 | met 347.2 | missed 549.1 | met 482.8 | 549.1 at fs_hot_lv |
+| sample.error_lsb | at most 0.25 LSB | sar_adc architecture, The drawn blocks | met 0.0008533 | met 0.00249 | met 2.039e-05 | met 0.001333 | met 2.855e-05 | met 0.007568 | met 0.001227 | 0.007568 at fs_hot_lv |
+| bias.settle_ns | at most 500 ns | sar_adc architecture, Blocks | met 499 | met 472.3 | met 395.2 | met 444 | met 379.4 | missed 566.4 | missed 503.9 | 566.4 at fs_hot_lv |
 | recovery.wrong_decisions | at most 0 | sar_adc architecture, Conversion timing | met 0 | met 0 | met 0 | met 0 | met 0 | met 0 | met 0 | 0 at ss_hot_lv |
-| bias.tail_margin_mv | at least 100 mV | sar_adc architecture, Budgets | met 321.4 | met 424.5 | missed 98.94 | met 265.2 | met 322.8 | met 491.1 | met 770.9 | 98.94 at sf_cold_lv |
+| bias.tail_margin_mv | at least 100 mV | sar_adc architecture, Budgets | met 320 | met 422.8 | missed 98.36 | met 263.7 | met 322.2 | met 489.7 | met 769.9 | 98.36 at sf_cold_lv |
 | bias.core_margin_mv | at least 100 mV | sar_adc architecture, Budgets | met 408.1 | met 376.6 | met 253.7 | met 362.3 | met 327.5 | met 420.6 | met 365.4 | 253.7 at sf_cold_lv |
-| convert.top_min_v | at least 0 V | sar_adc architecture, Sampling and the split array | met 0.1266 | met 0.1659 | met 0.1013 | met 0.1344 | met 0.1168 | met 0.1515 | met 0.146 | 0.1013 at sf_cold_lv |
-| convert.top_max_v | at most VDD | sar_adc architecture, Sampling and the split array | met 1.371 | met 1.319 | met 1.334 | met 1.34 | met 1.357 | met 1.353 | met 1.347 | 1.371 at ss_hot_lv |
-| recovery.recovery_error_uv | magnitude at most 240 uV | sar_adc architecture, Conversion timing (0.25 LSB times the least alpha) | met 65.89 | met 23.39 | met 19.3 | met 19.18 | met 10.55 | met 147.7 | met 19.23 | 147.7 at fs_hot_lv |
+| convert.top_min_v | at least 0 V | sar_adc architecture, Sampling and the split array | met 0.136 | met 0.1746 | met 0.1153 | met 0.1499 | met 0.1231 | met 0.1565 | met 0.1547 | 0.1153 at sf_cold_lv |
+| convert.top_max_v | at most VDD | sar_adc architecture, Sampling and the split array | met 1.371 | met 1.318 | met 1.334 | met 1.34 | met 1.357 | met 1.352 | met 1.346 | 1.371 at ss_hot_lv |
+| recovery.recovery_error_uv | magnitude at most 240 uV | sar_adc architecture, Conversion timing (0.25 LSB times the least alpha) | met 69.49 | met 24.64 | met 17.72 | met 20.92 | met 10.65 | met 192.2 | met 14.95 | 192.2 at fs_hot_lv |
 
 Rows that bear on these benches but are not judged at a crossing:
 
@@ -53,16 +53,13 @@ Rows that bear on these benches but are not judged at a crossing:
 
 ## Failures
 
-- signoff sim exited with status 1
-- preamp.tau_ns missed at ss_hot_lv: 4.954 ns against at most 4 ns
-- preamp.tau_ns missed at ff_hot_lv: 4.695 ns against at most 4 ns
-- preamp.tau_ns missed at sf_hot_lv: 4.294 ns against at most 4 ns
-- preamp.tau_ns missed at fs_hot_lv: 5.784 ns against at most 4 ns
-- preamp.tau_ns missed at ff_res_high: 5.565 ns against at most 4 ns
-- bias.settle_ns missed at fs_hot_lv: 549.1 ns against at most 500 ns
-- bias.tail_margin_mv missed at sf_cold_lv: 98.94 mV against at least 100 mV
-- row carry_dnl missed in signoff sim: 0.204 LSB (at most 0.15) at ff_res_high; 7 values from 0.052 to 0.204, 2 outside
-- row carry_model_diff missed in signoff sim: 0.1249 LSB (at most 0.1) at ff_res_high; 7 values from 0.0251 to 0.1249, 1 outside
+- preamp.tau_ns missed at ss_hot_lv: 4.63 ns against at most 4 ns
+- preamp.tau_ns missed at sf_hot_lv: 4.107 ns against at most 4 ns
+- preamp.tau_ns missed at fs_hot_lv: 4.567 ns against at most 4 ns
+- preamp.tau_ns missed at ff_res_high: 4.743 ns against at most 4 ns
+- bias.settle_ns missed at fs_hot_lv: 566.4 ns against at most 500 ns
+- bias.settle_ns missed at ff_res_high: 503.9 ns against at most 500 ns
+- bias.tail_margin_mv missed at sf_cold_lv: 98.36 mV against at least 100 mV
 
 ## Figures
 
@@ -72,25 +69,25 @@ Only the figures named below are kept. Event times and levels that a bench print
 
 | Corner | gain | tau_ns |
 |---|---|---|
-| ss_hot_lv | 11.77 | 4.954 |
-| ff_hot_lv | 10.82 | 4.695 |
-| sf_cold_lv | 11.63 | 3.84 |
-| sf_hot_lv | 11.7 | 4.294 |
-| fs_cold_lv | 11.52 | 3.713 |
-| fs_hot_lv | 10.67 | 5.784 |
-| ff_res_high | 11.58 | 5.565 |
+| ss_hot_lv | 11.52 | 4.63 |
+| ff_hot_lv | 10.33 | 3.768 |
+| sf_cold_lv | 11.63 | 3.831 |
+| sf_hot_lv | 11.4 | 4.107 |
+| fs_cold_lv | 11.52 | 3.668 |
+| fs_hot_lv | 10.21 | 4.567 |
+| ff_res_high | 11.56 | 4.743 |
 
 ### recovery (benches/recovery.sp)
 
 | Corner | recovery_error_uv | wrong_decisions |
 |---|---|---|
-| ss_hot_lv | 65.89 | 0 |
-| ff_hot_lv | 23.39 | 0 |
-| sf_cold_lv | 19.3 | 0 |
-| sf_hot_lv | 19.18 | 0 |
-| fs_cold_lv | 10.55 | 0 |
-| fs_hot_lv | 147.7 | 0 |
-| ff_res_high | 19.23 | 0 |
+| ss_hot_lv | 69.49 | 0 |
+| ff_hot_lv | 24.64 | 0 |
+| sf_cold_lv | 17.72 | 0 |
+| sf_hot_lv | 20.92 | 0 |
+| fs_cold_lv | 10.65 | 0 |
+| fs_hot_lv | 192.2 | 0 |
+| ff_res_high | 14.95 | 0 |
 
 ### latch (benches/latch.sp)
 
@@ -109,36 +106,36 @@ Only the figures named below are kept. Event times and levels that a bench print
 | Corner | error_lsb |
 |---|---|
 | ss_hot_lv | 0.0008533 |
-| ff_hot_lv | 0.002487 |
-| sf_cold_lv | 2.117e-05 |
-| sf_hot_lv | 0.00176 |
-| fs_cold_lv | 3.516e-05 |
-| fs_hot_lv | 0.00757 |
+| ff_hot_lv | 0.00249 |
+| sf_cold_lv | 2.039e-05 |
+| sf_hot_lv | 0.001333 |
+| fs_cold_lv | 2.855e-05 |
+| fs_hot_lv | 0.007568 |
 | ff_res_high | 0.001227 |
 
 ### bias (benches/bias.sp)
 
 | Corner | settle_ns | kick_mv | tail_margin_mv | core_margin_mv |
 |---|---|---|---|---|
-| ss_hot_lv | 481.1 | 5.747 | 321.4 | 408.1 |
-| ff_hot_lv | 456.3 | 6.759 | 424.5 | 376.6 |
-| sf_cold_lv | 360.5 | 4.234 | 98.94 | 253.7 |
-| sf_hot_lv | 426.8 | 5.589 | 265.2 | 362.3 |
-| fs_cold_lv | 347.2 | 5.699 | 322.8 | 327.5 |
-| fs_hot_lv | 549.1 | 7.258 | 491.1 | 420.6 |
-| ff_res_high | 482.8 | 17.26 | 770.9 | 365.4 |
+| ss_hot_lv | 499 | 5.747 | 320 | 408.1 |
+| ff_hot_lv | 472.3 | 6.759 | 422.8 | 376.6 |
+| sf_cold_lv | 395.2 | 4.234 | 98.36 | 253.7 |
+| sf_hot_lv | 444 | 5.589 | 263.7 | 362.3 |
+| fs_cold_lv | 379.4 | 5.699 | 322.2 | 327.5 |
+| fs_hot_lv | 566.4 | 7.258 | 489.7 | 420.6 |
+| ff_res_high | 503.9 | 17.26 | 769.9 | 365.4 |
 
 ### leakage (benches/leakage.sp)
 
 | Corner | preamp_ua | latch_ua | bias_ua | leakage_ua |
 |---|---|---|---|---|
-| ss_hot_lv | 0.00122 | 0.0003453 | 0.0008867 | 0.001565 |
-| ff_hot_lv | 0.01276 | 0.0006355 | 0.01243 | 0.0134 |
-| sf_cold_lv | 3.1e-05 | 4.189e-05 | 7.406e-06 | 7.288e-05 |
-| sf_hot_lv | 0.001342 | 0.0008831 | 0.00101 | 0.002225 |
-| fs_cold_lv | 4.001e-05 | 4.375e-05 | 9.549e-06 | 8.376e-05 |
-| fs_hot_lv | 0.0189 | 0.0003569 | 0.01857 | 0.01926 |
-| ff_res_high | 0.01654 | 0.0007157 | 0.01619 | 0.01725 |
+| ss_hot_lv | 0.001314 | 0.0003453 | 0.0008867 | 0.001659 |
+| ff_hot_lv | 0.01286 | 0.0006355 | 0.01243 | 0.01349 |
+| sf_cold_lv | 3.316e-05 | 4.189e-05 | 7.406e-06 | 7.505e-05 |
+| sf_hot_lv | 0.001436 | 0.000886 | 0.00101 | 0.002322 |
+| fs_cold_lv | 4.219e-05 | 4.375e-05 | 9.549e-06 | 8.593e-05 |
+| fs_hot_lv | 0.019 | 0.0003569 | 0.01857 | 0.01935 |
+| ff_res_high | 0.01664 | 0.0007157 | 0.01619 | 0.01735 |
 
 ### startup (benches/startup.sp)
 
@@ -156,46 +153,46 @@ Only the figures named below are kept. Event times and levels that a bench print
 
 | Corner | max_error_lsb | top_min_v | top_max_v |
 |---|---|---|---|
-| ss_hot_lv | 0 | 0.1266 | 1.371 |
-| ff_hot_lv | 0 | 0.1659 | 1.319 |
-| sf_cold_lv | 0 | 0.1013 | 1.334 |
-| sf_hot_lv | 0 | 0.1344 | 1.34 |
-| fs_cold_lv | 0 | 0.1168 | 1.357 |
-| fs_hot_lv | 0 | 0.1515 | 1.353 |
-| ff_res_high | 0 | 0.146 | 1.347 |
+| ss_hot_lv | 0 | 0.136 | 1.371 |
+| ff_hot_lv | 0 | 0.1746 | 1.318 |
+| sf_cold_lv | 0 | 0.1153 | 1.334 |
+| sf_hot_lv | 0 | 0.1499 | 1.34 |
+| fs_cold_lv | 0 | 0.1231 | 1.357 |
+| fs_hot_lv | 0 | 0.1565 | 1.352 |
+| ff_res_high | 0 | 0.1547 | 1.346 |
 
 ### drivers (benches/drivers.sp)
 
 | Corner | settle_max_lsb |
 |---|---|
-| ss_hot_lv | 0.201 |
-| ff_hot_lv | 0.1353 |
-| sf_cold_lv | 0.004693 |
-| sf_hot_lv | 0.131 |
-| fs_cold_lv | 0.06059 |
-| fs_hot_lv | 0.1976 |
-| ff_res_high | 0.1472 |
+| ss_hot_lv | 0.2274 |
+| ff_hot_lv | 0.1139 |
+| sf_cold_lv | 0.03243 |
+| sf_hot_lv | 0.1523 |
+| fs_cold_lv | 0.08363 |
+| fs_hot_lv | 0.183 |
+| ff_res_high | 0.1673 |
 
 ### carries (python3 scripts/carries_bench.py)
 
 | Corner | carry_dnl_max_lsb | carry_model_diff_max_lsb |
 |---|---|---|
-| ss_hot_lv | 0.151 | 0.0752 |
-| ff_hot_lv | 0.054 | 0.0252 |
-| sf_cold_lv | 0.052 | 0.0255 |
+| ss_hot_lv | 0.1 | 0.075 |
+| ff_hot_lv | 0.0537 | 0.075 |
+| sf_cold_lv | 0.052 | 0.0253 |
 | sf_hot_lv | 0.102 | 0.0751 |
-| fs_cold_lv | 0.052 | 0.0251 |
-| fs_hot_lv | 0.102 | 0.0746 |
-| ff_res_high | 0.204 | 0.1249 |
+| fs_cold_lv | 0.052 | 0.0252 |
+| fs_hot_lv | 0.052 | 0.0252 |
+| ff_res_high | 0.104 | 0.075 |
 
 ### modes (benches/modes.sp)
 
 | Corner | top_min_v | top_max_v | x_min_v | x_max_v |
 |---|---|---|---|---|
-| ss_hot_lv | 0.1229 | 1.381 | 0.4342 | 1.814 |
-| ff_hot_lv | 0.1626 | 1.322 | 0.4164 | 1.816 |
-| sf_cold_lv | 0.0976 | 1.337 | 0.394 | 1.787 |
-| sf_hot_lv | 0.1309 | 1.343 | 0.4184 | 1.804 |
-| fs_cold_lv | 0.1132 | 1.437 | 0.4065 | 1.812 |
-| fs_hot_lv | 0.148 | 1.377 | 0.4316 | 1.828 |
-| ff_res_high | 0.1426 | 1.35 | 0.3928 | 1.821 |
+| ss_hot_lv | 0.1325 | 1.381 | 0.4352 | 1.814 |
+| ff_hot_lv | 0.1714 | 1.321 | 0.4176 | 1.816 |
+| sf_cold_lv | 0.112 | 1.337 | 0.3941 | 1.787 |
+| sf_hot_lv | 0.1466 | 1.343 | 0.4199 | 1.804 |
+| fs_cold_lv | 0.1196 | 1.436 | 0.4067 | 1.812 |
+| fs_hot_lv | 0.1531 | 1.379 | 0.4325 | 1.828 |
+| ff_res_high | 0.1514 | 1.349 | 0.3936 | 1.821 |
