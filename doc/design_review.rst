@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the specification and the plan. Each finding below was shown with a failing case, and the plan was changed to close it. Rows 11 and 12 were found in the review of the first circuit, and rows 13 to 17 by one more reviewer, who saw the specification and the revised plan and worked by reading and hand calculation. Row 18 is a change made to the plan after the circuit was built, and row 19 came from its review by one more reviewer, who saw only the specification, the plan and the change and worked by hand. Rows 20 to 24 came from the review of the converter once every row of the specification was met, which ran conversions ending with START low, PD at several phases, over-range inputs and transition sweeps at the carries on transistors outside CI, and rows 25 and 26 were met while mending rows 20 and 23. The mend of rows 20, 23 and 24 was then given, with the specification and the plan alone, to one more reviewer, who worked by hand and found rows 27 to 29. The review of the mended converter, on landed netlists and logic and transistor runs outside CI at up to four corners, raised rows 27, 25 and 22 again, the last with an input of 1.3 V, and they were mended then. The last column names the bench or run that covers the case now, or says why none does yet.
+The plan was reviewed before design work by reviewers who saw only the specification and the plan. Each finding below was shown with a failing case, and the plan was changed to close it. Rows 11 and 12 were found in the review of the first circuit, and rows 13 to 17 by one more reviewer, who saw the specification and the revised plan and worked by reading and hand calculation. Row 18 is a change made to the plan after the circuit was built, and row 19 came from its review by one more reviewer, who saw only the specification, the plan and the change and worked by hand. Rows 20 to 24 came from the review of the converter once every row of the specification was met, which ran conversions ending with START low, PD at several phases, over-range inputs and transition sweeps at the carries on transistors outside CI, and rows 25 and 26 were met while mending rows 20 and 23. The mend of rows 20, 23 and 24 was then given, with the specification and the plan alone, to one more reviewer, who worked by hand and found rows 27 to 29. The review of the mended converter, on landed netlists and logic and transistor runs outside CI at up to four corners, raised rows 27, 25 and 22 again, the last with an input of 1.3 V, and they were mended then. Rows 30, 34, 35 and 36 were met while drawing the comparator and the sampler, and rows 31 to 33 came from the review of the preamplifier's cascodes by one more reviewer, who saw only the specification, the plan and the change and worked by hand. The last column names the bench or run that covers the case now, or says why none does yet.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - DAC and preamplifier settling were stacked in one half cycle, and a large residue (ss_cold, VIN = 0 puts the top plate near 1.05 V) could leave the preamplifier limiting into the next decision.
      - moderate
      - The trial changes at the rising edge and the latch fires half a cycle later. Preamplifier output time constant 4 ns or less. Overdrive recovery is budgeted at 0.25 LSB.
-     - convert bench at ss_cold (code 256 after 127), in the conversion row
+     - convert bench at ss_cold (code 256 after 127), in the conversion row; sar_preamp's own row preamp_time_constant on the drawn cell (row 30)
    * - 4
      - The bias line of 10 uW was below what two 5 uA branches draw at 1.8 V.
      - moderate
@@ -127,7 +127,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
    * - 23
      - When the top reset opened at half cycle 5, its charge stepped the top plate by -0.53 mV at tt (-0.35 mV at ss_cold, -0.76 mV at ff_hot) against VCM with the plates still, -0.64 mV at VIN at tt, more than the systematic offset. A background calibration, whose decision is taken with the reset closed, could not remove it. The same charge of the x switch is the term of row 19.
      - serious
-     - A dummy NMOS on top (W = 2.04 um) and one on x (W = 1.02 um), source and drain on the node and gate on the complement of rst, sized by simulating the step. The step is now within 6 uV at every corner and crossing (doc/notes/sample-reset-injection.md). The disturbance of the calibration decision by the tracking current comes with the calibration and is not covered yet.
+     - A dummy NMOS on top (W = 2.04 um) and one on x (W = 1.02 um), source and drain on the node and gate on the complement of rst, sized by simulating the step. The step was within 6 uV at every corner and crossing with the schematic sampler (doc/notes/sample-reset-injection.md). With the drawn sampler it is -0.020 mV at VIN at tt (offset bench), against 0.004 mV with every block as a schematic. The disturbance of the calibration decision by the tracking current comes with the calibration and is not covered yet.
      - offset bench, injection_mv and injection_vin_mv in every run, and offset_systematic; injection deck (benches/injection.sp) at the three corners and seven crossings, outside CI
    * - 24
      - Mid-code inputs at sf, 1.62 V, -40 C: 24.5 to 31.5 LSB all converted to 32, 89.5 to 95.5 to 96 and 988.5 to 991.5 to 992, and code 32 was 1.3 LSB wide at ss_cold. The pull-ups of bm2, bm1, bm0 and the extra unit were standard-vt PMOS with VREF of gate drive, and bm0 had reached 0.917 V 77 ns after its trial. The settling budget had been checked for the 16-unit plate alone, and the convert bench's eight inputs avoid the codes below a carry into bm0.
@@ -162,8 +162,46 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - None now. A search that never sees both decisions prints no offset, and the largest offset of the 30 mismatch samples is 4.8 mV at the comparator. The drift is that of a conversion, whose last decision falls 1.5 us after the sampling instant.
      - offset bench, offset_mismatch and offset_systematic
 
+   * - 30
+     - Drawn and extracted, the preamplifier carried about 27 fF more on each output than its schematic, 9.5 fF of it from the gate edges of the input pair to its drain contacts, which the kit's model leaves to extraction. Its output time constant rose from 3.3 to 3.8 ns to 5.0 to 5.7 ns at the three corners (6.7 ns at ss, 1.62 V, 125 C). The first decision, which follows the soft-started MSB trial, moved the transition into code 512 by 0.28 LSB at ss_cold (carry_dnl 0.25 LSB, carry_model_diff 0.27 LSB), and the recovery testbench made wrong decisions at two hot crossings.
+     - serious
+     - An lvt pmos cascode (W = 4.5, L = 0.5 um) on each drain of the pair keeps the pair's drain and its coupling off the outputs, a sixth sink unit a side lowers the output common mode for the cascodes' headroom, and the cascode gates sit on cg, a quarter bias unit into eight load segments, 0.12 V at ss_cold to 0.20 V at ff_hot (doc/notes/preamp-drawn-time-constant.md). The drawn cell gives 3.29, 3.75 and 3.17 ns at tt, ss_cold and ff_hot.
+     - sar_preamp's own row preamp_time_constant (signoff/sar_preamp.toml); carries bench, rows carry_dnl and carry_model_diff at every corner and in the crossings record; recovery testbench in the crossings record. The 4 ns budget still misses at four crossings (4.11 to 4.74 ns), listed in signoff/pending
+   * - 31
+     - With the cascode gates on VSS, the cascode's drain-source voltage is its own threshold less the output common mode, which falls by 0.2 to 0.3 V from -40 to 125 C and is 0.18 V at fs, 1.62 V, 125 C, about 40 to 74 mV above saturation by hand. The trim of the background calibration raises one output by up to the gain times its range.
+     - moderate
+     - The cascode gate bias of row 30, which rises with temperature. It leaves the cascode 0.29 V at fs, 1.62 V, 125 C and the pair 0.27 V there (schematic), with a gain of 10.21 (extracted).
+     - preamplifier testbench (gain and time constant) and recovery testbench in the crossings record. The trim's effect on the headroom comes with the calibration and is not covered yet
+   * - 32
+     - The sixth sink unit raises the sinks' share of the offset, and the latch's input common mode is about 90 mV lower. Neither was in the offset budget.
+     - low
+     - None. By hand the sinks add about 0.1 mV at the input (their gm is about a seventh of the pair's), and the cascodes' mismatch divides by the pair's intrinsic gain. The 30 samples with every block drawn give -3.87 to 4.29 mV at tt and an untrimmed goal of 4.30 mV.
+     - offset bench, offset_mismatch and offset_systematic, and the untrimmed offset goal
+   * - 33
+     - In an overdrive with the top plate low, the cascode pins the conducting input device's drain near its own gate-source voltage, which may drive that device into triode and leave charge on the tail and the top plate.
+     - moderate
+     - None beyond row 30. The recovery testbench runs both directions of a 0.45 V overdrive. With gate on VSS and W = 3 um it read 355 uV at fs, 1.62 V, 125 C against 240 uV, and with W = 4.5 um, six sinks and the gate bias 192 uV there.
+     - recovery testbench, recovery_error_uv and wrong_decisions, in the crossings record
+   * - 34
+     - The drawn latch, whose d nodes hold a few femtofarads, made no decision in the latch testbench at tt and ff_hot (0.29 mV straight at its inputs) with 4.8 aF more on d2 than on d1, and one aF of difference moves its offset by about 0.1 mV at its input.
+     - serious
+     - A third dummy on the axis of the input row, gates contacted at one end, each pair of crossing nets between two shields, full-height gate stubs and VDD bars under the d stubs; d1 and d2 differ by 0.7 aF (doc/notes/comparator-latch-layout-offset.md).
+     - sar_latch's own row latch_decision_time (signoff/sar_latch.toml) and the latch testbench in the crossings record; offset bench with every block drawn
+   * - 35
+     - Node x leaves the sampler at the end of its row, away from the array's x entry at its top edge, so the wire between the blocks will be about 255 um (about 20 fF to ground by hand). The top netlist holds no load on x. Without a change of the bridge that load costs about 0.15 LSB at the carries into bm0.
+     - moderate
+     - None yet. The bridge is resized from the weights bench once the macro is assembled and the wire is drawn (doc/notes/sample-top-x-coupling.md gives the sampler's own top-to-x coupling, which is nil).
+     - not covered: the wire between the blocks is drawn with the assembled macro
+   * - 36
+     - The noise and bias testbenches read device names inside the preamplifier (its load resistors and a tail unit), which the extracted netlist renumbers, so with the drawn block both failed to run.
+     - moderate
+     - The poly-noise check runs on a load segment of the bench's own, and the tail margin takes its vdsat from the bias core's unit, which repeats the tail unit at the same gate voltage and current (103.14 against 103.21 mV at sf, 1.62 V, -40 C on the schematic, old and new reading).
+     - noise bench, comparator_noise at every corner; bias testbench in the crossings record
+
 Checks that held: the transfer function and the ideal code, the 13-cycle sequence, the sampling and DAC time constants with the source impedances, kT/C, and the CPU time of the longest run.
 
 The review of row 18 also worked through the highest x (1.73 to 1.76 V by hand, under the 1.95 V drain rating), x at half cycle 0 with the VCM pin pulled down by the tracking current (0.33 V or more), PD rising mid-conversion at code 1023 (x at 0.16 V or more), leakage through the LSB trials, the settling of the x reset at ss_cold (about 8 ns against 385 ns) and the drain capacitance that the larger switch adds to x (0.015 LSB at the major carry), and each held. It left open whether x, floating near 1.76 V, could drift below VSS while the converter idles with START low. It cannot, because rst is high whenever no conversion runs, so x is held at VCM in idle.
 
 The review of rows 27 to 29 also worked through a launch from a held code (no deeper than the back-to-back case, about 0.47 V of dip by hand against 0.52 V measured), tracking from a held or floating plate (0.07 to 0.09 LSB left after 385 ns), a 0 decision with the doubled pull-downs, PD with the LSB plates falling while the MSB side floats (the top stays above 0.30 V by hand), the power-down current (1.88 uA against 5 uA), the dummy sizes (overlap 4.08 um against the switch's 4 um), the leakage over a conversion (0.035 LSB) and the x dummy's load on the LSB sub-array (about 0.02 LSB), and each held.
+
+The review of rows 31 to 33 also worked through the pair's drain-source voltage (0.38 to 0.50 V at the ten corners given), the gain, the supply current (the sinks only re-route branch current), power-down (the cascode sits in series with the off tail and needs no switch of its own), start-up and wake-up (n1 and n2 are low-impedance nodes), the trim step of the calibration (which enters at the outputs and keeps I/gm of the pair) and the latch's lower input common mode (more drive for its pmos inputs), and each held. It asked that the time constant be measured on the extracted cell before the change was kept, which row 30 gives.

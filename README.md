@@ -14,7 +14,7 @@ sar_adc is a 10-bit, 500 kS/s successive-approximation ADC hard macro in SKY130 
    PD --> [sar_bias] constant gm with start-up --> vbp (preamplifier tail)
 ```
 
-Each analog block is one hand-written ngspice subcircuit under `spice/`, with the reason for each size beside the device. `spice/sar_cdac.spice` is typed out by `scripts/gen_cdac.py`, and the array is drawn by the Magic script `layout/sar_cdac.tcl`. Every converter bench simulates the array as extracted from that layout, and the other blocks as schematics. The top level `spice/sar_adc.spice` wires the blocks, the logic and one sky130_fd_sc_hd buffer on every logic input and output. The logic `rtl/sar_ctrl.sv` runs inside ngspice through d_cosim and Verilator (`spice/sar_ctrl_cosim.spice`), and the powerdown bench uses the routed netlist of the OpenROAD flow in the kit's cell SPICE instead, so that the logic leakage counts. The real-number model in `model/` wraps the same RTL.
+Each analog block is one hand-written ngspice subcircuit under `spice/`, with the reason for each size beside the device. `spice/sar_cdac.spice` is typed out by `scripts/gen_cdac.py`. The array, the sampler, the preamplifier and the latch are drawn by short Magic scripts, `layout/CELL.tcl`, which share their drawing primitives in `layout/draw.tcl`, and every converter bench simulates these four blocks as extracted from their layouts. The drivers and the bias are still schematics. The top level `spice/sar_adc.spice` wires the blocks, the logic and one sky130_fd_sc_hd buffer on every logic input and output. The logic `rtl/sar_ctrl.sv` runs inside ngspice through d_cosim and Verilator (`spice/sar_ctrl_cosim.spice`), and the powerdown bench uses the routed netlist of the OpenROAD flow in the kit's cell SPICE instead, so that the logic leakage counts. The real-number model in `model/` wraps the same RTL.
 
 ## Results
 
@@ -82,9 +82,25 @@ CI runs every bench at three corners, so its time is set by the longest decks. E
 
 The last CI run before these cuts took 1156 s wall on 8 cores. The run that the results above come from took 561 s wall and 2908 s CPU of all its children, so a machine of 2 cores of the same speed would need about 1450 s, an estimate from the CPU time that assumes both cores stay busy.
 
+## Layout
+
+Four blocks are drawn, each by a Magic script that places the kit's generated devices on a grid and wires them by hand, with every port labelled on metal in the schematic's order. Each has a configuration of its own (`signoff/CELL.toml`) that checks DRC in KLayout and Magic, LVS and extraction and holds one row on that block alone. The drivers, the bias and the assembly of the macro are not drawn yet. The pictures are drawn by `make layout-png`.
+
 ![sar_cdac layout](doc/sar_cdac_layout.png)
 
-The array (`layout/sar_cdac.tcl`, picture drawn by `make layout-png`) holds 64 units of 8 x 8 um in two halves of four rows, the LSB sub-array with the bridge above and the MSB sub-array below, inside a ring of dummy units on VSS. Each group of 16, 8, 4 and 2 units is placed point-symmetric about the centre of its half, with bm0 and the extra unit at the centre of the MSB half. bl1 is the exception, because its places go to bl0 and the bridge. The bridge sits at the end of its row, where no bottom-plate track runs under its x plate. Every unit has its own metal 2 track beneath its row, so each plate collects the same stray to the top plate for each unit it owns, and no plate has more than 0.05 fF to top or x beyond its own units (`scripts/cdac_strays.py` on the extracted netlist).
+The array (`layout/sar_cdac.tcl`, 17012 um2) holds 64 units of 8 x 8 um in two halves of four rows, the LSB sub-array with the bridge above and the MSB sub-array below, inside a ring of dummy units on VSS. Each group of 16, 8, 4 and 2 units is placed point-symmetric about the centre of its half, with bm0 and the extra unit at the centre of the MSB half. bl1 is the exception, because its places go to bl0 and the bridge. The bridge sits at the end of its row, where no bottom-plate track runs under its x plate. Every unit has its own metal 2 track beneath its row, so each plate collects the same stray to the top plate for each unit it owns, and no plate has more than 0.05 fF to top or x beyond its own units (`scripts/cdac_strays.py` on the extracted netlist).
+
+![sar_sample layout](doc/sar_sample_layout.png)
+
+The sampler (`layout/sar_sample.tcl`, 1376 um2) places its six transmission gates in one row, bm4 to the extra unit, each under the array's bar of the plate it serves. The top reset and its dummy sit under the array's top exit with the rst inverter beside them, and the x reset and its dummy at the end of the row, 10 um further on, where the extracted cell holds no capacitance from top to x (`doc/notes/sample-top-x-coupling.md`).
+
+![sar_preamp layout](doc/sar_preamp_layout.png)
+
+The preamplifier (`layout/sar_preamp.tcl`, 5753 um2) places each input device as two halves in a cross-coupled quad, A B over B A, in one n-well with its tap ring and a dummy at each row end. The five tail units form one row on the same axis, and the two cascodes a mirrored row under the quad with a dummy at each end. The twelve sink units sit in two rows about their diode, mirror-symmetric, with the output buses in the channel between them, and the loads are four segments each, interleaved as D A B B A B A A B D. The eight segments of the cascode gate bias form a row of their own above the n-well, and cg runs down the axis, where its coupling to inp and inn is equal within 2 aF. outp and outn are mirror images, and each carries 11.3 fF of wiring.
+
+![sar_latch layout](doc/sar_latch_layout.png)
+
+The latch (`layout/sar_latch.tcl`, 877 um2) is mirror-symmetric about its axis. Its input row is D A B D B A D, with a dummy at each end and one on the axis, its cross-coupled pairs and the SR latch are placed as mirror pairs, and each pair of crossing nets runs between two shields, so that d1 and d2 differ by 0.7 aF (`doc/notes/comparator-latch-layout-offset.md`).
 
 ## Pins
 
@@ -106,12 +122,12 @@ The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, Ope
 
 | Command | What it does |
 |---|---|
-| `make all` | builds the cosimulation library, the routed control logic (`make flow`, about 75 s) and its gate netlist in the kit's cell SPICE, and the array layout (`build/layout/sar_cdac.gds`) from source |
+| `make all` | builds the cosimulation library, the routed control logic (`make flow`, about 75 s) and its gate netlist in the kit's cell SPICE, and the layouts of the array, sampler, preamplifier and latch (`build/layout/CELL.gds`) from source |
 | `make flow` | runs sar_ctrl through the stock OpenROAD flow for sky130hd into `build/flow` |
 | `make synth` | plain Yosys synthesis of sar_ctrl for a quick cell count, by hand |
 | `make model-mc` | runs the weights deck over 200 MIM mismatch samples and the model on each, outside CI, and writes `doc/model_mc.md` |
 | `make datasheet-plots` | runs the model and convert benches at the three corners and draws the datasheet's plots into `doc/` |
-| `make layout-png` | draws `doc/sar_cdac_layout.png` from the layout with KLayout (`scripts/layout_png.py`), by hand |
+| `make layout-png` | draws `doc/CELL_layout.png` for each drawn cell with KLayout (`scripts/layout_png.py`), by hand |
 | `make convert` | runs one conversion bench at tt and prints the eight codes |
 | `make check` | the test command: pytest, then `signoff run` on each configuration in `signoff/` |
 | `python3 scripts/powerdown_probe.py RUN OUT --split --window 3.7u:4.7u --sub ".option klu trtol=20" ".option trtol=20"` | reruns a powerdown run deck of `signoff sim` (RUN is the folder of one corner) with one supply source for each cell and block (the split needs the sparse solver, since its operating point fails with KLU), and can list the nodes between the rails (`--nodes-at`) or start the comparator latch elsewhere (`--nodeset`) |
