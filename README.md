@@ -18,41 +18,47 @@ Each analog block is one hand-written ngspice subcircuit under `spice/`, with th
 
 ## Results
 
-The figures below come from the CI run of `make check` (`signoff run signoff/sar_adc.toml`, then `signoff run signoff/sar_cdac.toml`) at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 125 C, low R and C). That run of `.ci/run` on a clean clone with an empty HOME took 561 s wall and 2908 s CPU (2866 s user and 42 s system, all its children) on 8 cores of this machine with no other load (Run time, below). Every converter bench simulates the capacitor array extracted from its layout and the other blocks as schematics, so a figure marked "extracted array" comes from that mix. The offset row uses 30 fixed-seed mismatch samples. The kit draws them in the netlist's device order, so the devices added to sar_driver gave the comparator a new set of draws, and the row moved from 5.80 to 5.16 mV with no change of the comparator (`doc/notes/offset-samples-draw-order.md`). Both configurations end with SIGNOFF PASS. `signoff/pending` holds the preamplifier time constant of the architecture, which is met at the three corners and missed at one crossing outside CI, and the three blocks not drawn yet (sar_preamp, sar_latch and sar_sample).
+The figures below come from the CI run of `make check` (pytest, then `signoff run` on `signoff/sar_adc.toml`, `sar_cdac.toml`, `sar_latch.toml`, `sar_preamp.toml` and `sar_sample.toml`) at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 125 C, low R and C). That run of `.ci/run` on a clean clone with an empty HOME took 684 s wall and 3509 s CPU (3462 s user and 47 s system, all its children) on 8 cores of this machine with no other load. Every converter bench simulates the array, the sampler, the preamplifier and the latch as extracted from their layouts, and the drivers and the bias as schematics with the estimated wire loads between blocks, so a figure marked "extracted blocks" comes from that mix. The offset row uses 30 fixed-seed mismatch samples, which the kit draws in the netlist's device order, so each drawn block gave the comparator a new set of draws (`doc/notes/offset-samples-draw-order.md`). All five configurations end with SIGNOFF PASS. `signoff/pending` holds three budgets of the architecture that miss at crossings outside CI: the preamplifier's output time constant, the settling of its current after PD and its tail margin.
 
 | Row (bench figure) | Limit | Value | Worst corner | Source |
 |---|---|---|---|---|
-| function_tt (convert.max_error_lsb) | at most 2 LSB | 0 LSB | tt | extracted array |
-| conversion (convert.max_error_lsb) | at most 2 LSB | 0 LSB | every corner | extracted array |
-| offset_mismatch (offset.input_offset_mv, mean and 3 sigma of 30 samples) | within 7 mV | -5.16 to 4.70 mV | tt | extracted array |
-| offset_systematic (offset.input_offset_mv) | within 7 mV | 0.113 mV | tt | extracted array |
-| untrimmed offset goal | at most 7 mV | 5.28 mV | tt | extracted array |
-| wakeup (wakeup.max_error_lsb) | at most 2 LSB | 0 LSB | every corner | extracted array |
-| bias_startup (startup.ibias_ratio) | 0.95 to 1.05 | 1.000 | every corner | schematic |
-| powerdown_current (powerdown.current_ua) | at most 5 uA | 0.553 uA | ff_hot | extracted array, routed logic netlist |
-| active_power (power.total_uw) | at most 150 uW | 74.95 uW | tt | extracted array |
-| comparator_noise (noise.vin_noise_uv), own row | at most 270 uV | 216 uV | ff_hot | extracted array, estimate from .noise |
-| top_plate_low (convert.top_min_v), own row | at least 0 V | 0.086 V | ss_cold | extracted array |
-| top_plate_high (convert.top_max_v), own row | at most 1.62 V | 1.378 V | ss_cold | extracted array |
-| x_node_low (convert.x_min_v), own row | at least 0 V | 0.451 V | ff_hot | extracted array |
-| x_node_high (convert.x_max_v), own row | at most 1.95 V | 1.829 V | ff_hot | extracted array |
-| modes_top_low (modes.top_min_v), own row | at least 0 V | 0.082 V | ss_cold | extracted array |
-| modes_top_high (modes.top_max_v), own row | at most 1.62 V | 1.446 V | ss_cold | extracted array |
-| modes_x_low (modes.x_min_v), own row | at least 0 V | 0.392 V | ff_hot | extracted array |
-| modes_x_high (modes.x_max_v), own row | at most 1.95 V | 1.816 V | ff_hot | extracted array |
-| modes_pd_bm4_drop (modes.pd_bm4_drop_mv), own row | at most 10 mV | 0.275 mV | ss_cold | extracted array |
-| modes_launch_bm4_drop (modes.launch_bm4_drop_mv), own row | at most 10 mV | 4.66 mV | ss_cold | extracted array |
-| driver_settling (drivers.settle_max_lsb), own row | at most 0.25 LSB | 0.132 LSB | ff_hot | extracted array |
-| carry_dnl (carries.carry_dnl_max_lsb), own row | at most 0.15 LSB | 0.053 LSB | ff_hot | extracted array |
-| carry_model_diff (carries.carry_model_diff_max_lsb), own row | at most 0.1 LSB | 0.025 LSB | ff_hot | model and extracted array |
-| weights_carry_dnl (weights.carry_dnl_abs_lsb), the array's own row | at most 0.15 LSB | 0.074 LSB | ff_hot | extracted array |
+| function_tt (convert.max_error_lsb) | at most 2 LSB | 0 LSB | tt | extracted blocks |
+| conversion (convert.max_error_lsb) | at most 2 LSB | 0 LSB | every corner | extracted blocks |
+| offset_mismatch (offset.input_offset_mv, mean and 3 sigma of 30 samples) | within 7 mV | -3.87 to 4.29 mV | tt | extracted blocks |
+| offset_systematic (offset.input_offset_mv) | within 7 mV | 0.0076 mV | tt | extracted blocks |
+| untrimmed offset goal | at most 7 mV | 4.30 mV | tt | extracted blocks |
+| wakeup (wakeup.max_error_lsb) | at most 2 LSB | 0 LSB | every corner | extracted blocks |
+| bias_startup (startup.ibias_ratio) | 0.95 to 1.05 | 1.000 | every corner | schematic bias, extracted preamplifier |
+| powerdown_current (powerdown.current_ua) | at most 5 uA | 0.556 uA | ff_hot | extracted blocks, routed logic netlist |
+| active_power (power.total_uw) | at most 150 uW | 79.90 uW | tt | extracted blocks |
+| comparator_noise (noise.vin_noise_uv), own row | at most 270 uV | 207 uV | ff_hot | extracted blocks, estimate from .noise |
+| top_plate_low (convert.top_min_v), own row | at least 0 V | 0.106 V | ss_cold | extracted blocks |
+| top_plate_high (convert.top_max_v), own row | at most 1.62 V | 1.367 V | ss_cold | extracted blocks |
+| x_node_low (convert.x_min_v), own row | at least 0 V | 0.453 V | ff_hot | extracted blocks |
+| x_node_high (convert.x_max_v), own row | at most 1.95 V | 1.835 V | ff_hot | extracted blocks |
+| modes_top_low (modes.top_min_v), own row | at least 0 V | 0.103 V | ss_cold | extracted blocks |
+| modes_top_high (modes.top_max_v), own row | at most 1.62 V | 1.435 V | ss_cold | extracted blocks |
+| modes_x_low (modes.x_min_v), own row | at least 0 V | 0.394 V | tt | extracted blocks |
+| modes_x_high (modes.x_max_v), own row | at most 1.95 V | 1.821 V | ff_hot | extracted blocks |
+| modes_pd_bm4_drop (modes.pd_bm4_drop_mv), own row | at most 10 mV | 0.099 mV | ss_cold | extracted blocks |
+| modes_launch_bm4_drop (modes.launch_bm4_drop_mv), own row | at most 10 mV | 4.61 mV | ss_cold | extracted blocks |
+| driver_settling (drivers.settle_max_lsb), own row | at most 0.25 LSB | 0.107 LSB | ff_hot | extracted blocks |
+| carry_dnl (carries.carry_dnl_max_lsb), own row | at most 0.15 LSB | 0.104 LSB | ff_hot | extracted blocks |
+| carry_model_diff (carries.carry_model_diff_max_lsb), own row | at most 0.1 LSB | 0.076 LSB | ff_hot | model and extracted blocks |
+| weights_carry_dnl (weights.carry_dnl_abs_lsb), the array's own row | at most 0.15 LSB | 0.078 LSB | ff_hot | extracted array |
+| preamp_time_constant (preamp.tau_ns), the preamplifier's own row | at most 4 ns | 3.75 ns | ss_cold | extracted preamplifier, neighbours as schematics |
+| latch_decision_time (latch.decision_ns), the latch's own row | at most 30 ns | 18.34 ns | ss_cold | extracted latch |
+| sampled_error (sample.error_lsb), the sampler's own row | at most 0.25 LSB | 0.0012 LSB | ff_hot | extracted sampler, neighbours as schematics |
 | sar_cdac DRC, LVS | no error, match | clean, match | | layout, 17012 um2 |
-| dnl_max (model.dnl_max_lsb) | at most 0.5 LSB | 0.074 LSB | ff_hot | model, extracted weights |
-| dnl_min (model.dnl_min_lsb) | at least -0.5 LSB | -0.025 LSB | ss_cold | model, extracted weights |
+| sar_sample DRC, LVS | no error, match | clean, match | | layout, 1376 um2 |
+| sar_preamp DRC, LVS | no error, match | clean, match | | layout, 5753 um2 |
+| sar_latch DRC, LVS | no error, match | clean, match | | layout, 877 um2 |
+| dnl_max (model.dnl_max_lsb) | at most 0.5 LSB | 0.107 LSB | ff_hot | model, extracted weights |
+| dnl_min (model.dnl_min_lsb) | at least -0.5 LSB | -0.010 LSB | ff_hot | model, extracted weights |
 | missing_codes (model.missing_codes) | none | 0 | every corner | model, extracted weights |
-| sndr (model.sndr_db) | at least 55 dB | 59.88 dB | ff_hot | model |
-| sndr_typical (model.sndr_db), stretch | at least 58 dB | 60.40 dB | tt | model |
-| model_agreement (agreement.max_diff_lsb) | at most 1 LSB | 0 LSB | every corner | model and extracted array |
+| sndr (model.sndr_db) | at least 55 dB | 60.03 dB | ff_hot | model |
+| sndr_typical (model.sndr_db), stretch | at least 58 dB | 60.51 dB | tt | model |
+| model_agreement (agreement.max_diff_lsb) | at most 1 LSB | 0 LSB | every corner | model and extracted blocks |
 | logic_bench (logic.failures) | none | 0 | | RTL in the model, Icarus |
 | logic_reset (logic.unknown_outputs) | none | 0 | | RTL and routed netlist, Icarus |
 | flow_setup_slack (flow.setup_slack_ns) | at least 0 ns | 28.545 ns | slow | routed logic |
@@ -60,15 +66,15 @@ The figures below come from the CI run of `make check` (`signoff run signoff/sar
 | flow_violations (flow.route_violations) | none | 0 | | routed logic |
 | logic_power (flow.logic_power_uw), stretch | reported | 17.89 uW | tt | routed logic |
 
-The four planted faults are caught. The bias start-up fault brings ibias_ratio to 2e-7 at tt. The layout fault, which runs the bl0 wire under a top-plate bus, raises the worst carry DNL to 0.197 LSB at ff_hot. The circuit fault, a bridge one digit too long (9.10 um for 8.10 um), makes the LSB sub-array weigh about 34 LSB, and the model then misses 93 codes at tt. The logic fault, which loads DOUT one cycle after DONE, gives 2229 failures in the logic bench.
+The drawn comparator keeps the systematic offset of the schematic: 0.0076 mV at VIN with every block drawn against 0.0074 mV with every block as a schematic (`signoff sim signoff/sar_adc.toml offset --corner tt --samples 0`, with and without `--schematic`), so the untrimmed goal has 2.70 mV of margin. The step that the top reset leaves on the top plate as it opens is -0.020 mV at VIN with the drawn sampler against 0.004 mV with the schematic. The preamplifier gained a cascode on each drain of its input pair, on a gate bias that rises with temperature, and a sixth sink unit a side once it was drawn, because the drawn pair's gate-edge coupling put about 27 fF on each output and slowed the first decision of a conversion (`doc/notes/preamp-drawn-time-constant.md`, design review rows 30 to 33). It raised the active power by 4.9 uW.
+
+The four planted faults are caught in the same run. The bias start-up fault brings ibias_ratio to 1.9e-7 at tt. The layout fault, which runs the bl0 wire under a top-plate bus, raises the worst carry DNL to 0.197 LSB at ff_hot. The circuit fault, a bridge one digit too long (9.10 um for 8.10 um), makes the LSB sub-array weigh about 34 LSB, and the model then misses 93 codes at tt. The logic fault, which loads DOUT one cycle after DONE, gives 2229 failures in the logic bench.
 
 The model rows come from the real-number model (`model/`, described in `doc/model.md`), which takes the bit weights of the extracted array, the comparator offset and the comparator noise from its own runs of the weights, offset and noise decks at each corner. The Monte Carlo of the model over the kit's MIM mismatch (`make model-mc`, 200 samples at tt, outside CI, record in `doc/model_mc.md`) keeps every sample within 0.5 LSB with no missing code, the worst at 0.285 LSB (run again on this circuit). The control logic is placed and routed by the stock OpenROAD flow (`doc/flow.md`), and its testbenches are described in `doc/logic_testbench.md`. The datasheet is `doc/datasheet.md`.
 
-The convert bench converts eight DC inputs at the middle of codes 703, 4, 127, 256, 511, 512, 1019 and 767, back to back with START held high. The modes bench converts single-shot with START pulsed, ends conversions at codes 1023 and 0 with START low, raises PD in a conversion with most plates at VREF and converts 1 us after PD falls. It prints the drop of every MSB-side plate in the 100 ns after PD rises and after a launch that follows code 1023, as rows for bm4, and ends with an over-range sampling of 1.3 V after code 0, whose least and greatest top plate it prints apart from the rows (-4.8 mV and 1.533 V at ss_cold, 0.018 and 1.285 V at tt, 0.066 and 1.116 V at ff_hot, every code right). The top plate stays within the rails for inputs up to 1.29 V at every corner (`doc/notes/modes-overrange-input.md`). After a conversion that starts no new one the MSB-side plates keep their code until the next sampling, and with PD they float, so that no plate falls while the top reset closes (`doc/notes/ctrl-mode-changes.md`). The drivers bench measures every bottom plate 60 ns after its trial, and the carries bench finds the transition levels into and out of codes 32 and 512 on transistors to 0.05 LSB by a servo on the input and compares them with the model. The offset deck finds the flip by a binary search of VCM from the first decision on, to 6 uV at the comparator, and prints the step that the top reset leaves on the top plate (0.001 mV at VIN at tt, with the reset dummies of sar_sample, against -0.64 mV without them).
+The convert bench converts eight DC inputs at the middle of codes 703, 4, 127, 256, 511, 512, 1019 and 767, back to back with START held high. The modes bench converts single-shot with START pulsed, ends conversions at codes 1023 and 0 with START low, raises PD in a conversion with most plates at VREF and converts 1 us after PD falls. It prints the drop of every MSB-side plate in the 100 ns after PD rises and after a launch that follows code 1023, as rows for bm4, and ends with an over-range sampling of 1.3 V after code 0, whose least and greatest top plate it prints apart from the rows (0.029 and 1.523 V at ss_cold, 0.054 and 1.275 V at tt, 0.100 and 1.106 V at ff_hot, every code right). With the drawn sampler the top plate therefore stays within the rails at 1.3 V at every corner. The sweep of the over-range input that set the datasheet's 1.29 V was made with the schematic blocks (`doc/notes/modes-overrange-input.md`). After a conversion that starts no new one the MSB-side plates keep their code until the next sampling, and with PD they float, so that no plate falls while the top reset closes (`doc/notes/ctrl-mode-changes.md`). The drivers bench measures every bottom plate 60 ns after its trial, and the carries bench finds the transition levels into and out of codes 32 and 512 on transistors to 0.05 LSB by a servo on the input and compares them with the model. The offset deck finds the flip by a binary search of VCM from the first decision on, to 6 uV at the comparator, and prints the step that the top reset leaves on the top plate (-0.020 mV at VIN at tt with the drawn sampler and its reset dummies, against -0.64 mV on the schematic without them).
 
-The crossings outside CI (`make crossings`, record in `doc/crossings.md`, schematic blocks with the extracted array, made before the enable path of sar_driver was changed) meet every row of the configuration at all seven: every code exact, the top plate from 0.089 V to 1.447 V, x from 0.395 V to 1.846 V, driver settling within 0.198 LSB (fs, 1.62 V, 125 C), carry DNL within 0.052 LSB and the carry levels within 0.026 LSB of the model's. The preamplifier time constant misses its 4 ns budget at one of them (4.27 ns at ss, 1.62 V, 125 C).
-
-With the present sar_driver, the drivers and modes benches alone were run again at the seven crossings (`signoff sim corners/crossings.toml drivers modes`): driver settling within 0.202 LSB (fs, 1.62 V, 125 C), the top plate from 0.089 to 1.447 V and x from 0.392 to 1.826 V single-shot and through PD, and bm4 drops of at most 0.31 mV at PD and 5.02 mV at a launch (`doc/notes/driver-soft-start-ss-cold.md`).
+The crossings outside CI (`make crossings`, record in `doc/crossings.md`, with the same extracted blocks) meet every row of the configuration at all seven: every code exact, the top plate from 0.112 V to 1.436 V, x from 0.394 V to 1.843 V, driver settling within 0.227 LSB (ss, 1.62 V, 125 C), carry DNL within 0.104 LSB and the carry levels within 0.075 LSB of the model's. The latch decides within 14.4 ns (sf, 1.62 V, -40 C), the sampled error is at most 0.0076 LSB, and the recovery testbench reads at most 192 uV against 240 uV with no wrong decision. Three budgets of the architecture miss there, and `signoff/pending` lists them: the preamplifier's output time constant (4.11 to 4.74 ns at four hot crossings, against 4 ns), the settling of the preamplifier current after PD (566 ns at fs, 1.62 V, 125 C, against 500 ns) and the tail margin (98.4 mV at sf, 1.62 V, -40 C, against 100 mV).
 
 ## Run time
 
@@ -80,7 +86,7 @@ CI runs every bench at three corners, so its time is set by the longest decks. E
 | offset, a 100 ns sampling phase, the search at a 0.5 ns step and the injection from a run of its own | 31.0 s at ff_hot | 11.0 s | six of eight runs identical; ff_hot and one sample one or two 12.5 uV search steps off at the comparator, beyond the deck's 6 uV resolution (`doc/notes/offset-deck-time-step.md`) |
 | convert, KLU and a 5 ns longest step | 140, 139, 123 s at tt, ss_cold, ff_hot | 107, 98, 92 s | codes identical, top plate and x within 0.1 mV, bm4 dip within 2.6 mV |
 
-The last CI run before these cuts took 1156 s wall on 8 cores. The run that the results above come from took 561 s wall and 2908 s CPU of all its children, so a machine of 2 cores of the same speed would need about 1450 s, an estimate from the CPU time that assumes both cores stay busy.
+The last CI run before these cuts took 1156 s wall on 8 cores, and the run after them 561 s wall and 2908 s CPU. With the four drawn blocks, their own configurations and the converter benches on the extracted comparator and sampler, the run that the results above come from took 684 s wall and 3509 s CPU of all its children, so a machine of 2 cores of the same speed would need about 1750 s, an estimate from the CPU time that assumes both cores stay busy.
 
 ## Layout
 

@@ -73,58 +73,58 @@ PD high turns off the bias, preamplifier and latch, holds the logic in reset wit
 
 VDD 1.62 to 1.98 V, -40 to 125 C, VREF 1.2 V and VCM 0.6 V from the source impedances under Integration, CLK 6.5 MHz, START held high (500 kS/s). Minimum and maximum are taken over the three sign-off corners, and typical is tt (1.8 V, 27 C). The other two corners are ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C).
 
-The source column says where each figure comes from. "Extracted array" means a transistor simulation in ngspice with the capacitor array extracted from its layout and every other block as its schematic, with estimated wire loads. "Model" means the real-number model (`doc/model.md`) with the bit weights of the extracted array and the offset and noise of the comparator, all simulated at the same corner. The runs are named below the table.
+The source column says where each figure comes from. "Extracted blocks" means a transistor simulation in ngspice with the capacitor array, the sampler, the preamplifier and the latch extracted from their layouts, and the drivers and the bias as schematics, with estimated wire loads between the blocks. "Model" means the real-number model (`doc/model.md`) with the bit weights of the extracted array and the offset and noise of the comparator, all simulated at the same corner. The runs are named below the table.
 
 | Parameter | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|
 | Resolution | | 10 | | bit | | |
 | Conversion rate | | 500 | | kS/s | | |
 | Input range | 0 | | VREF | V | | |
-| Input range with the top plate within VSS and VDD, after a conversion of code 0 | 0 | | 1.29 | V | extracted array | D |
-| DNL | -0.025 | -0.006 to +0.025 | +0.074 | LSB | model | A |
-| INL (end-point line) | | 0.024 | 0.072 | LSB | model | A |
+| Input range with the top plate within VSS and VDD, after a conversion of code 0 | 0 | | 1.30 | V | extracted blocks | A, D |
+| DNL | -0.010 | -0.007 to +0.053 | +0.107 | LSB | model | A |
+| INL (end-point line) | | 0.047 | 0.098 | LSB | model | A |
 | Missing codes | | 0 | 0 | | model | A |
 | Largest DNL magnitude over 200 MIM mismatch samples at tt | | | 0.285 | LSB | model | C |
-| SNDR, -0.5 dBFS at 49.9 kHz | 59.88 | 60.40 | 60.76 | dB | model | A |
-| ENOB | 9.65 | 9.74 | 9.80 | bit | model, from SNDR | A |
-| Code error at eight DC inputs | 0 | 0 | 0 | LSB | extracted array | A |
-| Width error of codes 32 and 512, from transition levels on transistors | | 0.049 | 0.053 | LSB | extracted array | A |
-| Transition levels at codes 32, 33, 512 and 513, transistors against model | | 0.025 | 0.026 | LSB | both | A |
+| SNDR, -0.5 dBFS at 49.9 kHz | 60.03 | 60.51 | 60.79 | dB | model | A |
+| ENOB | 9.68 | 9.76 | 9.81 | bit | model, from SNDR | A |
+| Code error at eight DC inputs | 0 | 0 | 0 | LSB | extracted blocks | A |
+| Width error of codes 32 and 512, from transition levels on transistors | | 0.002 | 0.104 | LSB | extracted blocks | A |
+| Transition levels at codes 32, 33, 512 and 513, transistors against model | | 0.026 | 0.076 | LSB | both | A |
 | Model against transistors at eight DC inputs | 0 | 0 | 0 | LSB | both | A |
-| Offset at VIN, without mismatch | 0.007 | 0.113 | 0.288 | mV | extracted array | A |
-| Step of the top plate as its reset opens, at VIN | | 0.001 | | mV | extracted array | A |
-| Offset at VIN, mean and 3 sigma of 30 mismatch samples | -5.16 | -0.23 | 4.70 | mV | extracted array | A |
-| Untrimmed offset, 3 sigma plus systematic | | 5.28 | | mV | extracted array | A |
-| Comparator noise at VIN, .noise estimate | 141 | 173 | 216 | uV rms | extracted array | A |
-| kT/C noise at VIN | 27.4 | 33.4 | 41.7 | uV rms | extracted array | A |
-| Sampling capacitance | 3.93 | 4.49 | 5.09 | pF | extracted array | A |
-| Active power from VDD and VREF | | 74.95 | | uW | extracted array | A |
-| of which from VREF | | 5.4 | | uW | extracted array | A |
+| Offset at VIN, without mismatch | 0.0075 | 0.0076 | 0.0078 | mV | extracted blocks | A |
+| Step of the top plate as its reset opens, at VIN | | -0.020 | | mV | extracted blocks | A |
+| Offset at VIN, mean and 3 sigma of 30 mismatch samples | -3.87 | 0.21 | 4.29 | mV | extracted blocks | A |
+| Untrimmed offset, 3 sigma plus systematic | | 4.30 | | mV | extracted blocks | A |
+| Comparator noise at VIN, .noise estimate | 138 | 168 | 207 | uV rms | extracted blocks | A |
+| kT/C noise at VIN | 27.5 | 33.6 | 41.9 | uV rms | extracted blocks | A |
+| Sampling capacitance | 3.93 | 4.49 | 5.09 | pF | extracted blocks | A |
+| Active power from VDD and VREF | | 79.90 | | uW | extracted blocks | A |
+| of which from VREF | | 5.4 | | uW | extracted blocks | A |
 | Control logic power, routed | | 17.9 | | uW | routed logic, tt Liberty | B |
-| Power-down current, VDD, VREF and VCM | 0.006 | 0.006 | 0.553 | uA | extracted array, routed logic | A |
-| Conversion started 1 us after PD falls, code error | 0 | 0 | 0 | LSB | extracted array | A |
-| Bias current after a 1 ms supply ramp, over its operating point | 1.000 | 1.000 | 1.000 | | schematic | A |
-| Settling of any bottom plate 60 ns after its trial, at the top plate | | 0.020 | 0.132 | LSB | extracted array | A |
-| Top plate from the first START on, back to back | 0.086 | | 1.378 | V | extracted array | A |
-| Top plate from the first START on, single-shot and through PD | 0.082 | | 1.446 | V | extracted array | A |
-| Top plate at an over-range sampling of 1.3 V after code 0 | -0.005 | | 1.533 | V | extracted array | A |
-| Fall of a plate at VREF as PD rises | | 0.22 | 0.28 | mV | extracted array | A |
-| Fall of a plate at VREF at a launch after code 1023 | | 4.43 | 4.66 | mV | extracted array | A |
-| Node x from the first START on, back to back | 0.451 | | 1.829 | V | extracted array | A |
-| Node x from the first START on, single-shot and through PD | 0.392 | | 1.816 | V | extracted array | A |
+| Power-down current, VDD, VREF and VCM | 0.009 | 0.009 | 0.556 | uA | extracted blocks, routed logic | A |
+| Conversion started 1 us after PD falls, code error | 0 | 0 | 0 | LSB | extracted blocks | A |
+| Bias current after a 1 ms supply ramp, over its operating point | 1.000 | 1.000 | 1.000 | | schematic bias, extracted preamplifier | A |
+| Settling of any bottom plate 60 ns after its trial, at the top plate | | 0.099 | 0.107 | LSB | extracted blocks | A |
+| Top plate from the first START on, back to back | 0.106 | | 1.367 | V | extracted blocks | A |
+| Top plate from the first START on, single-shot and through PD | 0.103 | | 1.435 | V | extracted blocks | A |
+| Top plate at an over-range sampling of 1.3 V after code 0 | 0.029 | | 1.523 | V | extracted blocks | A |
+| Fall of a plate at VREF as PD rises | | 0.002 | 0.099 | mV | extracted blocks | A |
+| Fall of a plate at VREF at a launch after code 1023 | | 4.44 | 4.61 | mV | extracted blocks | A |
+| Node x from the first START on, back to back | 0.453 | | 1.835 | V | extracted blocks | A |
+| Node x from the first START on, single-shot and through PD | 0.394 | | 1.821 | V | extracted blocks | A |
 
 Runs:
 
 - A: the CI run of `make check` (`signoff run signoff/sar_adc.toml` at tt, ss_cold and ff_hot), whose rows are listed in the README. `make datasheet-plots` reruns the model and convert benches at the same corners for the plots and gives the same figures.
 - B: the flow bench on the routed and extracted logic (`make flow`, `doc/flow.md`), with continuous conversions.
 - C: `make model-mc`, record in `doc/model_mc.md`.
-- D: the modes bench with its over-range input swept, `signoff sim signoff/sar_adc.toml modes --corner CORNER --at vover=VALUES` at each corner (`doc/notes/modes-overrange-input.md`); 1.29 V is the least of the three corners' limits (1.29 V at ss_cold, 1.32 V at tt, 1.38 V at ff_hot).
+- D: the modes bench with its over-range input swept, `signoff sim signoff/sar_adc.toml modes --corner CORNER --at vover=VALUES` at each corner, with the comparator and sampler still schematics (`doc/notes/modes-overrange-input.md`); 1.29 V was the least of the three corners' limits (1.29 V at ss_cold, 1.32 V at tt, 1.38 V at ff_hot). With the drawn blocks the over-range sampling of 1.3 V in run A keeps the top plate within the rails at all three corners, so the range is given to 1.30 V; it was not swept again.
 
-The transition levels behind DNL and INL are found by bisection in the model with its noise off, so they carry the mismatch-free weights of the extracted array at each corner. The mismatch of the MIM units is in run C only. Comparator noise is an estimate from .noise of the preamplifier at its balanced operating point, because ngspice has no periodic noise analysis, and is referred to VIN through alpha, the sampling capacitance over the whole top-plate capacitance (0.80 to 0.84). The offset is found by a binary search of VCM from the first decision on, as in a conversion, to 6 uV at the comparator. With the reset dummies of sar_sample the systematic offset is under 0.26 mV at VIN at every corner, and the eight mid-code inputs lie 0.28 to 0.50 LSB above the model's transitions, so every code is exact at every corner. The back-to-back range of the top plate comes from the convert bench, and the single-shot range from the modes bench, which ends conversions at codes 1023 and 0 with START low, raises PD in a conversion with most plates at VREF and converts 1 us after PD falls. The over-range figures of the modes bench are outside the input range and no row holds them. Above VREF the first trial takes the top plate below VCM by alpha times the excess, so an input above 1.29 V after a conversion of code 0 can forward-bias the junction of the top reset switch for a moment at ss_cold (-4.8 mV at 1.3 V), while every code stays right. The plates' falls are bm4's, the MSB plate, whose drop the modes bench holds to 10 mV at most.
+The transition levels behind DNL and INL are found by bisection in the model with its noise off, so they carry the mismatch-free weights of the extracted array at each corner. The mismatch of the MIM units is in run C only. Comparator noise is an estimate from .noise of the preamplifier at its balanced operating point, because ngspice has no periodic noise analysis, and is referred to VIN through alpha, the sampling capacitance over the whole top-plate capacitance (0.80 to 0.84). The offset is found by a binary search of VCM from the first decision on, as in a conversion, to 6 uV at the comparator. With the drawn comparator and sampler the systematic offset is 0.008 mV at VIN at every corner, and the eight mid-code inputs lie 0.42 to 0.51 LSB from the model's nearest transition, so every code is exact at every corner. The back-to-back range of the top plate comes from the convert bench, and the single-shot range from the modes bench, which ends conversions at codes 1023 and 0 with START low, raises PD in a conversion with most plates at VREF and converts 1 us after PD falls. The over-range figures of the modes bench are outside the input range and no row holds them. Above VREF the first trial takes the top plate below VCM by alpha times the excess, so an input above 1.29 V after a conversion of code 0 can forward-bias the junction of the top reset switch for a moment at ss_cold (-4.8 mV at 1.3 V), while every code stays right. The plates' falls are bm4's, the MSB plate, whose drop the modes bench holds to 10 mV at most.
 
 ### Across the wider corners
 
-The convert, modes, drivers and carries benches were also run, outside CI, at seven crossings of process, supply and temperature (`make crossings`, record in `doc/crossings.md`): ss at 1.62 V and 125 C, ff at 1.62 V and 125 C, sf and fs at 1.62 V and both ends of temperature, and ff at 1.98 V and 125 C with high poly resistance. Every code is exact at every one. The top plate stays between 0.093 and 1.382 V back to back and between 0.089 and 1.447 V single-shot and through PD, and node x between 0.395 and 1.846 V. Every bottom plate settles within 0.198 LSB in 60 ns (fs, 1.62 V, 125 C), codes 32 and 512 are within 0.052 LSB of 1 LSB wide, and their transition levels within 0.026 LSB of the model's.
+The convert, modes, drivers and carries benches were also run, outside CI, at seven crossings of process, supply and temperature (`make crossings`, record in `doc/crossings.md`, with the same extracted blocks): ss at 1.62 V and 125 C, ff at 1.62 V and 125 C, sf and fs at 1.62 V and both ends of temperature, and ff at 1.98 V and 125 C with high poly resistance. Every code is exact at every one. The top plate stays between 0.115 and 1.371 V back to back and between 0.112 and 1.436 V single-shot and through PD, and node x between 0.394 and 1.843 V. Every bottom plate settles within 0.227 LSB in 60 ns (ss, 1.62 V, 125 C), codes 32 and 512 are within 0.104 LSB of 1 LSB wide, and their transition levels within 0.075 LSB of the model's.
 
 ### Control logic
 
@@ -149,7 +149,7 @@ Output spectrum at the corner with the lowest SNDR (ff_hot, model, 4096 samples,
 
 ![spectrum](spectrum.png)
 
-Code error of the eight DC inputs of the convert bench at the three sign-off corners (`make datasheet-plots`) and the seven crossings (`make crossings`), transistors with the extracted array:
+Code error of the eight DC inputs of the convert bench at the three sign-off corners (`make datasheet-plots`) and the seven crossings (`make crossings`), transistors with the extracted blocks:
 
 ![conversion error](conversion_error.png)
 
@@ -178,6 +178,20 @@ Every logic pin has a sky130_fd_sc_hd__buf_2 inside the macro. The testbenches d
 
 ### Layout
 
-The capacitor array is drawn (`layout/sar_cdac.tcl`, 17012 um2, DRC clean and LVS matched) and the control logic is placed and routed (66.1 x 66.1 um). The sampling switches, drivers, comparator and bias are schematics with estimated wire loads, and have no layout yet, so the macro has no outline or pin placement for integration.
+The capacitor array, the sampler, the preamplifier and the latch are drawn, each DRC clean in KLayout and Magic and LVS matched, and the control logic is placed and routed (66.1 x 66.1 um). The drivers and the bias are schematics, and the blocks are not yet assembled, so the macro has no outline or pin placement for integration. The wires between the blocks are estimated loads in the top netlist. The wire from the sampler's x reset to the array's x entry is not among them, and its load (about 20 fF by hand for 255 um) will need the bridge resized once it is drawn.
+
+| Block | Script | Area | Own row on the extracted block, worst corner |
+|---|---|---|---|
+| sar_cdac | `layout/sar_cdac.tcl` | 17012 um2 | worst carry DNL from its weights, 0.078 LSB at ff_hot |
+| sar_sample | `layout/sar_sample.tcl` | 1376 um2 | sampled error after a full-scale step, 0.0012 LSB at ff_hot |
+| sar_preamp | `layout/sar_preamp.tcl` | 5753 um2 | output time constant, 3.75 ns at ss_cold |
+| sar_latch | `layout/sar_latch.tcl` | 877 um2 | decision time for 0.25 LSB at its inputs, 18.3 ns at ss_cold |
 
 ![sar_cdac layout](sar_cdac_layout.png)
+
+![sar_sample layout](sar_sample_layout.png)
+
+![sar_preamp layout](sar_preamp_layout.png)
+
+![sar_latch layout](sar_latch_layout.png)
+

@@ -46,4 +46,4 @@ All figures come from the routed and extracted layout. The worst setup path runs
 | logic cells | 204, of which 8 clkbuf_8 in the clock tree and 28 clkdlybuf4s15_1 and 2 dlygate4sd3_1 delay cells |
 | tap cells | 48 |
 
-With the routed netlist, the powerdown testbench (`benches/powerdown.sp`, extracted array, other blocks as schematics) gives 0.553 uA at ff_hot against 5 uA in the CI run. A split of the same testbench by `scripts/powerdown_probe.py --split` (window 3.7 to 4.7 us) puts 0.298 uA of it in the logic cells, 0.055 uA in the top-level buffers and 0.199 uA in the analog blocks, 0.019 uA of that in sar_driver (doc/notes/driver-enable-edges.md). Before the enable path of sar_driver was changed the testbench gave 1.88 uA, 1.33 uA of it in sar_driver and 0.314 uA in the logic. At tt the macro draws 0.0056 uA and at ss_cold 0.040 uA, which an earlier split put mostly in the two hold delay cells.
+With the routed netlist, the powerdown testbench (`benches/powerdown.sp`, with the array, sampler, preamplifier and latch extracted) gives 0.556 uA at ff_hot against 5 uA in the CI run, 0.0085 uA at tt and 0.042 uA at ss_cold. On the circuit before the comparator and sampler were drawn it gave 0.553 uA at ff_hot, and a split of that testbench by `scripts/powerdown_probe.py --split` (window 3.7 to 4.7 us) put 0.298 uA of it in the logic cells, 0.055 uA in the top-level buffers and 0.199 uA in the analog blocks, 0.019 uA of that in sar_driver (doc/notes/driver-enable-edges.md). Before the enable path of sar_driver was changed the testbench gave 1.88 uA, 1.33 uA of it in sar_driver and 0.314 uA in the logic. On that circuit the macro drew 0.0056 uA at tt and 0.040 uA at ss_cold, which an earlier split put mostly in the two hold delay cells.

@@ -13,7 +13,7 @@ The model in `model/` is a SystemVerilog description of the sampler, the capacit
 
 ## Parameters
 
-Every parameter is taken at the corner of the run from simulations on the extracted array. The preamplifier, latch, sampler and bias are simulated as schematics.
+Every parameter is taken at the corner of the run from simulations with the array, sampler, preamplifier and latch extracted from their layouts. The drivers and the bias are simulated as schematics.
 
 | Plusarg | Unit | Source |
 |---|---|---|
@@ -41,30 +41,30 @@ The measurement code is `scripts/adc_metrics.py`, with its tests in `tests/test_
 
 ## Agreement bench
 
-The command bench `agreement` runs the convert deck (transistors, extracted array, control logic through d_cosim) and the model on the same eight DC inputs in the same order, back to back with START held high. The inputs are read from the deck's VIN source. The model takes its weights, alpha and offset from its own runs of the weights, offset and capacitance decks at the same corner. The noise is left off, because devices make no noise in an ngspice transient, so the transistor codes carry none. The bench prints the worst code difference as max_diff_lsb.
+The command bench `agreement` runs the convert deck (transistors, extracted blocks, control logic through d_cosim) and the model on the same eight DC inputs in the same order, back to back with START held high. The inputs are read from the deck's VIN source. The model takes its weights, alpha and offset from its own runs of the weights, offset and capacitance decks at the same corner. The noise is left off, because devices make no noise in an ngspice transient, so the transistor codes carry none. The bench prints the worst code difference as max_diff_lsb.
 
 ## Results
 
-The figures come from the command benches of `signoff/sar_adc.toml` in the CI run of `make check`. The bit weights, alpha and sampling capacitance come from the extracted array, and the offset and noise from schematic comparator blocks on the extracted array.
+The figures come from the command benches of `signoff/sar_adc.toml` in the CI run of `make check`. The bit weights, alpha and sampling capacitance come from the extracted array, and the offset and noise from the extracted comparator and sampler.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| dnl_max_lsb | 0.0251 | 0.0058 | 0.0742 | 0.5 |
-| dnl_min_lsb | -0.0064 | -0.0246 | -0.0085 | -0.5 |
+| dnl_max_lsb | 0.0525 | 0.0051 | 0.1070 | 0.5 |
+| dnl_min_lsb | -0.0067 | -0.0050 | -0.0096 | -0.5 |
 | missing_codes | 0 | 0 | 0 | 0 |
-| inl_max_lsb | 0.0235 | 0.0199 | 0.0715 | |
-| sndr_db | 60.40 | 60.76 | 59.88 | 55 (58 at tt, stretch) |
+| inl_max_lsb | 0.0470 | 0.0062 | 0.0980 | |
+| sndr_db | 60.51 | 60.79 | 60.03 | 55 (58 at tt, stretch) |
 | max_diff_lsb (agreement) | 0 | 0 | 0 | 1 |
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| alpha | 0.8268 | 0.8438 | 0.8039 |
+| alpha | 0.8194 | 0.8371 | 0.7954 |
 | sampling capacitance | 4.488 pF | 5.088 pF | 3.933 pF |
-| offset at VIN | 0.113 mV | 0.007 mV | 0.257 mV |
-| comparator noise at VIN | 173 uV | 141 uV | 216 uV |
-| kT/C noise at VIN | 33.4 uV | 27.4 uV | 41.7 uV |
+| offset at VIN | 0.0076 mV | 0.0075 mV | 0.0078 mV |
+| comparator noise at VIN | 168 uV | 138 uV | 207 uV |
+| kT/C noise at VIN | 33.6 uV | 27.5 uV | 41.9 uV |
 
-The agreement bench prints each input's distance from the model's nearest transition. The eight mid-code inputs lie 0.40 to 0.43 LSB above it at tt, 0.47 to 0.50 LSB at ss_cold and 0.28 to 0.36 LSB at ff_hot, so a difference of one code would need a difference of that size between model and transistors. The carries bench (`scripts/carries_bench.py`) measures that difference directly: it runs the model with the same parameters for the transition levels into and out of codes 32 and 512, writes them into the carries deck as the starting points of a servo on the input of the converter on transistors, and prints both sets of levels. In the CI run they agree within 0.026 LSB at every corner, which is the servo's resolution.
+The agreement bench prints each input's distance from the model's nearest transition. The eight mid-code inputs lie 0.46 to 0.51 LSB from it at tt, 0.49 to 0.50 LSB at ss_cold and 0.42 to 0.51 LSB at ff_hot, so a difference of one code would need a difference of that size between model and transistors. The carries bench (`scripts/carries_bench.py`) measures that difference directly: it runs the model with the same parameters for the transition levels into and out of codes 32 and 512, writes them into the carries deck as the starting points of a servo on the input of the converter on transistors, and prints both sets of levels. In the CI run they agree within 0.026 LSB at tt and 0.076 LSB at ss_cold and ff_hot, one to three steps of the servo's resolution.
 
 ## Monte Carlo over the MIM mismatch
 
