@@ -43,7 +43,7 @@ The figures below come from the CI run of `make check` (pytest, then `signoff ru
 | modes_pd_bm4_drop (modes.pd_bm4_drop_mv), own row | at most 10 mV | 0.099 mV | ss_cold | extracted blocks |
 | modes_launch_bm4_drop (modes.launch_bm4_drop_mv), own row | at most 10 mV | 4.61 mV | ss_cold | extracted blocks |
 | driver_settling (drivers.settle_max_lsb), own row | at most 0.25 LSB | 0.107 LSB | ff_hot | extracted blocks |
-| carry_dnl (carries.carry_dnl_max_lsb), own row | at most 0.15 LSB | 0.104 LSB | ff_hot | extracted blocks |
+| carry_dnl (carries.carry_dnl_max_lsb, width error of codes 32 and 512), own row | at most 0.15 LSB | 0.104 LSB | ff_hot | extracted blocks |
 | carry_model_diff (carries.carry_model_diff_max_lsb), own row | at most 0.1 LSB | 0.076 LSB | ff_hot | model and extracted blocks |
 | weights_carry_dnl (weights.carry_dnl_abs_lsb), the array's own row | at most 0.15 LSB | 0.078 LSB | ff_hot | extracted array |
 | preamp_time_constant (preamp.tau_ns), the preamplifier's own row | at most 4 ns | 3.75 ns | ss_cold | extracted preamplifier, neighbours as schematics |
@@ -64,7 +64,7 @@ The figures below come from the CI run of `make check` (pytest, then `signoff ru
 | flow_setup_slack (flow.setup_slack_ns) | at least 0 ns | 28.545 ns | slow | routed logic |
 | flow_hold_slack (flow.hold_slack_ns) | at least 0 ns | 0.195 ns | fast | routed logic |
 | flow_violations (flow.route_violations) | none | 0 | | routed logic |
-| logic_power (flow.logic_power_uw), stretch | reported | 17.89 uW | tt | routed logic |
+| logic_power (flow.logic_power_uw), stretch | reported | 17.89 uW | tt | routed logic, Liberty estimate with propagated activity |
 
 The drawn comparator keeps the systematic offset of the schematic: 0.0076 mV at VIN with every block drawn against 0.0074 mV with every block as a schematic (`signoff sim signoff/sar_adc.toml offset --corner tt --samples 0`, with and without `--schematic`), so the untrimmed goal has 2.70 mV of margin. The step that the top reset leaves on the top plate as it opens is -0.020 mV at VIN with the drawn sampler against 0.004 mV with the schematic. The preamplifier gained a cascode on each drain of its input pair, on a gate bias that rises with temperature, and a sixth sink unit a side once it was drawn, because the drawn pair's gate-edge coupling put about 27 fF on each output and slowed the first decision of a conversion (`doc/notes/preamp-drawn-time-constant.md`, design review rows 30 to 33). It raised the active power by 4.9 uW.
 
@@ -72,9 +72,9 @@ The four planted faults are caught in the same run. The bias start-up fault brin
 
 The model rows come from the real-number model (`model/`, described in `doc/model.md`), which takes the bit weights of the extracted array, the comparator offset and the comparator noise from its own runs of the weights, offset and noise decks at each corner. The Monte Carlo of the model over the kit's MIM mismatch (`make model-mc`, 200 samples at tt, outside CI, record in `doc/model_mc.md`) keeps every sample within 0.5 LSB with no missing code, the worst at 0.285 LSB (run again on this circuit). The control logic is placed and routed by the stock OpenROAD flow (`doc/flow.md`), and its testbenches are described in `doc/logic_testbench.md`. The datasheet is `doc/datasheet.md`.
 
-The convert bench converts eight DC inputs at the middle of codes 703, 4, 127, 256, 511, 512, 1019 and 767, back to back with START held high. The modes bench converts single-shot with START pulsed, ends conversions at codes 1023 and 0 with START low, raises PD in a conversion with most plates at VREF and converts 1 us after PD falls. It prints the drop of every MSB-side plate in the 100 ns after PD rises and after a launch that follows code 1023, as rows for bm4, and ends with an over-range sampling of 1.3 V after code 0, whose least and greatest top plate it prints apart from the rows (0.029 and 1.523 V at ss_cold, 0.054 and 1.275 V at tt, 0.100 and 1.106 V at ff_hot, every code right). With the drawn sampler the top plate therefore stays within the rails at 1.3 V at every corner. The sweep of the over-range input that set the datasheet's 1.29 V was made with the schematic blocks (`doc/notes/modes-overrange-input.md`). After a conversion that starts no new one the MSB-side plates keep their code until the next sampling, and with PD they float, so that no plate falls while the top reset closes (`doc/notes/ctrl-mode-changes.md`). The drivers bench measures every bottom plate 60 ns after its trial, and the carries bench finds the transition levels into and out of codes 32 and 512 on transistors to 0.05 LSB by a servo on the input and compares them with the model. The offset deck finds the flip by a binary search of VCM from the first decision on, to 6 uV at the comparator, and prints the step that the top reset leaves on the top plate (-0.020 mV at VIN at tt with the drawn sampler and its reset dummies, against -0.64 mV on the schematic without them).
+The convert bench converts eight DC inputs at the middle of codes 703, 4, 127, 256, 511, 512, 1019 and 767, back to back with START held high. The modes bench converts single-shot with START pulsed, ends conversions at codes 1023 and 0 with START low, raises PD in a conversion with most plates at VREF and converts 1 us after PD falls. It prints the drop of every MSB-side plate in the 100 ns after PD rises and after a launch that follows code 1023, as rows for bm4, and ends with an over-range sampling of 1.3 V after code 0, whose least and greatest top plate it prints apart from the rows (0.029 and 1.523 V at ss_cold, 0.054 and 1.275 V at tt, 0.100 and 1.106 V at ff_hot, every code right). With the drawn sampler the top plate therefore stays within the rails at 1.3 V at every corner. The sweep of the over-range input that set the datasheet's 1.29 V was made with the schematic blocks (`doc/notes/modes-overrange-input.md`). After a conversion that starts no new one the MSB-side plates keep their code until the next sampling, and with PD they float, so that no plate falls while the top reset closes (`doc/notes/ctrl-mode-changes.md`). The drivers bench measures every bottom plate 60 ns after its trial, and the carries bench finds the transition levels into and out of codes 32 and 512, the codes above the carries into bm0 and bm4, on transistors to 0.05 LSB by a servo on the input and compares them with the model. The widths of the carry codes 31 and 511 themselves are not measured on transistors, and the model's DNL rows hold them. The offset deck finds the flip by a binary search of VCM from the first decision on, to 6 uV at the comparator, and prints the step that the top reset leaves on the top plate (-0.020 mV at VIN at tt with the drawn sampler and its reset dummies, against -0.64 mV on the schematic without them).
 
-The crossings outside CI (`make crossings`, record in `doc/crossings.md`, with the same extracted blocks) meet every row of the configuration at all seven: every code exact, the top plate from 0.112 V to 1.436 V, x from 0.394 V to 1.843 V, driver settling within 0.227 LSB (ss, 1.62 V, 125 C), carry DNL within 0.104 LSB and the carry levels within 0.075 LSB of the model's. The latch decides within 14.4 ns (sf, 1.62 V, -40 C), the sampled error is at most 0.0076 LSB, and the recovery testbench reads at most 192 uV against 240 uV with no wrong decision. Three budgets of the architecture miss there, and `signoff/pending` lists them: the preamplifier's output time constant (4.11 to 4.74 ns at four hot crossings, against 4 ns), the settling of the preamplifier current after PD (566 ns at fs, 1.62 V, 125 C, against 500 ns) and the tail margin (98.4 mV at sf, 1.62 V, -40 C, against 100 mV).
+The crossings outside CI (`make crossings`, record in `doc/crossings.md`, with the same extracted blocks) meet every row of the configuration at all seven: every code exact, the top plate from 0.112 V to 1.436 V, x from 0.394 V to 1.843 V, driver settling within 0.227 LSB (ss, 1.62 V, 125 C), codes 32 and 512 within 0.104 LSB of 1 LSB wide and their transition levels within 0.075 LSB of the model's. The latch decides within 14.4 ns (sf, 1.62 V, -40 C), the sampled error is at most 0.0076 LSB, and the recovery testbench reads at most 192 uV against 240 uV with no wrong decision. Three budgets of the architecture miss there, and `signoff/pending` lists them: the preamplifier's output time constant (4.11 to 4.74 ns at four hot crossings, against 4 ns), the settling of the preamplifier current after PD (566 ns at fs, 1.62 V, 125 C, against 500 ns) and the tail margin (98.4 mV at sf, 1.62 V, -40 C, against 100 mV).
 
 ## Run time
 

@@ -1,6 +1,6 @@
 # sar_adc datasheet
 
-sar_adc is a 10-bit, 500 kS/s successive-approximation ADC hard macro in SKY130 for the housekeeping monitor of a power-management chip. It converts a single-ended input from 0 V to VREF (1.2 V) with one 1.62 to 1.98 V supply over -40 to 125 C, and it draws under 1 uA between bursts with its power-down pin high. The input is sampled on the bottom plates of a split binary-weighted MIM array, and a PMOS-input preamplifier with poly loads and a regenerative latch make one decision a clock cycle. A 6.5 MHz clock gives one conversion in 13 cycles.
+sar_adc is a 10-bit, 500 kS/s successive-approximation ADC hard macro in SKY130 for the housekeeping monitor of a power-management chip. It converts a single-ended input from 0 V to VREF (1.2 V) with one 1.62 to 1.98 V supply over -40 to 125 C. With its power-down pin high it draws under 1 uA between bursts at the sign-off corners, and more with slow transistors at high supply and 125 C, nearly all of it in the two hold delay cells of the control logic. The input is sampled on the bottom plates of a split binary-weighted MIM array, and a PMOS-input preamplifier with poly loads and a regenerative latch make one decision a clock cycle. A 6.5 MHz clock gives one conversion in 13 cycles.
 
 ## Block diagram
 
@@ -88,7 +88,7 @@ The source column says where each figure comes from. "Extracted blocks" means a 
 | SNDR, -0.5 dBFS at 49.9 kHz | 60.03 | 60.51 | 60.79 | dB | model | A |
 | ENOB | 9.68 | 9.76 | 9.81 | bit | model, from SNDR | A |
 | Code error at eight DC inputs | 0 | 0 | 0 | LSB | extracted blocks | A |
-| Width error of codes 32 and 512, from transition levels on transistors | | 0.002 | 0.104 | LSB | extracted blocks | A |
+| Width error of codes 32 and 512, the codes above the carries, from transition levels on transistors | | 0.002 | 0.104 | LSB | extracted blocks | A |
 | Transition levels at codes 32, 33, 512 and 513, transistors against model | | 0.026 | 0.076 | LSB | both | A |
 | Model against transistors at eight DC inputs | 0 | 0 | 0 | LSB | both | A |
 | Offset at VIN, without mismatch | 0.0075 | 0.0076 | 0.0078 | mV | extracted blocks | A |
@@ -100,7 +100,7 @@ The source column says where each figure comes from. "Extracted blocks" means a 
 | Sampling capacitance | 3.93 | 4.49 | 5.09 | pF | extracted blocks | A |
 | Active power from VDD and VREF | | 79.90 | | uW | extracted blocks | A |
 | of which from VREF | | 5.4 | | uW | extracted blocks | A |
-| Control logic power, routed | | 17.9 | | uW | routed logic, tt Liberty | B |
+| Control logic power, routed, Liberty estimate with propagated activity (the routed netlist on transistors in continuous conversion draws more) | | 17.9 | | uW | routed logic, tt Liberty | B |
 | Power-down current, VDD, VREF and VCM | 0.009 | 0.009 | 0.556 | uA | extracted blocks, routed logic | A |
 | Conversion started 1 us after PD falls, code error | 0 | 0 | 0 | LSB | extracted blocks | A |
 | Bias current after a 1 ms supply ramp, over its operating point | 1.000 | 1.000 | 1.000 | | schematic bias, extracted preamplifier | A |
@@ -116,11 +116,11 @@ The source column says where each figure comes from. "Extracted blocks" means a 
 Runs:
 
 - A: the CI run of `make check` (`signoff run signoff/sar_adc.toml` at tt, ss_cold and ff_hot), whose rows are listed in the README. `make datasheet-plots` reruns the model and convert benches at the same corners for the plots and gives the same figures.
-- B: the flow bench on the routed and extracted logic (`make flow`, `doc/flow.md`), with continuous conversions.
+- B: the flow bench on the routed and extracted logic (`make flow`, `doc/flow.md`): OpenSTA's power with the tt Liberty for continuous conversions, comp at an activity of 0.5 a clock cycle, start and pd held, and the activity of every other net propagated.
 - C: `make model-mc`, record in `doc/model_mc.md`.
 - D: the modes bench with its over-range input swept, `signoff sim signoff/sar_adc.toml modes --corner CORNER --at vover=VALUES` at each corner, with the comparator and sampler still schematics (`doc/notes/modes-overrange-input.md`); 1.29 V was the least of the three corners' limits (1.29 V at ss_cold, 1.32 V at tt, 1.38 V at ff_hot). With the drawn blocks the over-range sampling of 1.3 V in run A keeps the top plate within the rails at all three corners, so the range is given to 1.30 V; it was not swept again.
 
-The transition levels behind DNL and INL are found by bisection in the model with its noise off, so they carry the mismatch-free weights of the extracted array at each corner. The mismatch of the MIM units is in run C only. Comparator noise is an estimate from .noise of the preamplifier at its balanced operating point, because ngspice has no periodic noise analysis, and is referred to VIN through alpha, the sampling capacitance over the whole top-plate capacitance (0.80 to 0.84). The offset is found by a binary search of VCM from the first decision on, as in a conversion, to 6 uV at the comparator. With the drawn comparator and sampler the systematic offset is 0.008 mV at VIN at every corner, and the eight mid-code inputs lie 0.42 to 0.51 LSB from the model's nearest transition, so every code is exact at every corner. The back-to-back range of the top plate comes from the convert bench, and the single-shot range from the modes bench, which ends conversions at codes 1023 and 0 with START low, raises PD in a conversion with most plates at VREF and converts 1 us after PD falls. The over-range figures of the modes bench are outside the input range and no row holds them. Above VREF the first trial takes the top plate below VCM by alpha times the excess, so an input above 1.29 V after a conversion of code 0 can forward-bias the junction of the top reset switch for a moment at ss_cold (-4.8 mV at 1.3 V), while every code stays right. The plates' falls are bm4's, the MSB plate, whose drop the modes bench holds to 10 mV at most.
+The transition levels behind DNL and INL are found by bisection in the model with its noise off, so they carry the mismatch-free weights of the extracted array at each corner. The mismatch of the MIM units is in run C only. Comparator noise is an estimate from .noise of the preamplifier at its balanced operating point, because ngspice has no periodic noise analysis, and is referred to VIN through alpha, the sampling capacitance over the whole top-plate capacitance (0.80 to 0.84). The offset is found by a binary search of VCM from the first decision on, as in a conversion, to 6 uV at the comparator. With the drawn comparator and sampler the systematic offset is 0.008 mV at VIN at every corner, and the eight mid-code inputs lie 0.42 to 0.51 LSB from the model's nearest transition, so every code is exact at every corner. Codes 32 and 512 are the codes above the carries into bm0 and bm4, and the LSB step alone sets their widths. The carries set the widths of codes 31 and 511 below them, which the DNL row gives from the model and the carries bench does not measure; on transistors the carry code 511 is wider than in the model at ff_hot. The back-to-back range of the top plate comes from the convert bench, and the single-shot range from the modes bench, which ends conversions at codes 1023 and 0 with START low, raises PD in a conversion with most plates at VREF and converts 1 us after PD falls. The over-range figures of the modes bench are outside the input range and no row holds them. Above VREF the first trial takes the top plate below VCM by alpha times the excess, so an input above 1.29 V after a conversion of code 0 can forward-bias the junction of the top reset switch for a moment at ss_cold (-4.8 mV at 1.3 V), while every code stays right. The plates' falls are bm4's, the MSB plate, whose drop the modes bench holds to 10 mV at most.
 
 ### Across the wider corners
 

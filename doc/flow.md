@@ -23,7 +23,7 @@ The flow repairs timing at two corners, slow (sky130_fd_sc_hd__ss_100C_1v60) and
 
 ## Flow bench
 
-The flow bench (`scripts/flow_bench.py`, command bench `flow`) reads the flow's results and prints the figures below. It times the final database with its SPEF in OpenSTA (`scripts/flow_sta.tcl`) at each corner, takes the routing violations from the last iteration of the detailed router, and computes the power with the tt Liberty. The power assumes continuous conversions with start held high, pd low, comp toggling half the cycles, and the activity of every other net propagated by OpenSTA. The bench fails when a result is missing or older than the RTL, the configuration or the constraints, when the router's log and report disagree, and when a line of a report cannot be read.
+The flow bench (`scripts/flow_bench.py`, command bench `flow`) reads the flow's results and prints the figures below. It times the final database with its SPEF in OpenSTA (`scripts/flow_sta.tcl`) at each corner, takes the routing violations from the last iteration of the detailed router, and computes the power with the tt Liberty. The power is OpenSTA's estimate with the tt Liberty for continuous conversions with start held high, pd low, comp toggling half the cycles, and the activity of every other net propagated. It is not a simulation: the routed netlist simulated on transistors in continuous conversion draws more. The bench fails when a result is missing or older than the RTL, the configuration or the constraints, when the router's log and report disagree, and when a line of a report cannot be read.
 
 | Figure | Value |
 |---|---|
@@ -32,7 +32,7 @@ The flow bench (`scripts/flow_bench.py`, command bench `flow`) reads the flow's 
 | hold slack, slow | 0.483 ns |
 | hold slack, fast | 0.195 ns |
 | routing violations | 0 |
-| logic power at tt, 6.5 MHz | 17.89 uW |
+| logic power at tt, 6.5 MHz, Liberty estimate | 17.89 uW |
 
 All figures come from the routed and extracted layout. The worst setup path runs from released, the falling-edge flip-flop of the top-plate release, to rst, and has half a cycle less the output delay. The worst hold path is the second stage of the reset synchroniser, which the flow's hold margin sets.
 
