@@ -133,7 +133,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - Mid-code inputs at sf, 1.62 V, -40 C: 24.5 to 31.5 LSB all converted to 32, 89.5 to 95.5 to 96 and 988.5 to 991.5 to 992, and code 32 was 1.3 LSB wide at ss_cold. The pull-ups of bm2, bm1, bm0 and the extra unit were standard-vt PMOS with VREF of gate drive, and bm0 had reached 0.917 V 77 ns after its trial. The settling budget had been checked for the 16-unit plate alone, and the convert bench's eight inputs avoid the codes below a carry into bm0.
      - serious
      - Every MSB-side pull-up and the bl4 pull-up are lvt, sized by weight, and the pull-downs of bm3, bm2 and bm1 are doubled against the recovery of the top plate after the first trial (doc/notes/driver-plate-settling.md).
-     - drivers bench, row driver_settling (every plate, rising and falling, within 0.25 LSB of its weight 60 ns after its trial); carries bench, rows carry_dnl (codes 32 and 512, the codes above the carries into bm0 and bm4, within 0.15 LSB of 1 LSB wide) and carry_model_diff (transitions 32, 33, 512 and 513 within 0.1 LSB of the model's); all at every corner and in the crossings record. The carry codes 31 and 511 are held by the model's DNL rows only, not measured on transistors
+     - drivers bench, row driver_settling (every plate, rising and falling, within 0.25 LSB of its weight 60 ns after its trial); carries bench, rows carry_dnl (codes 32 and 512, the codes above the carries into bm0 and bm4, within 0.15 LSB of 1 LSB wide) and carry_model_diff (transitions 32, 33, 512 and 513 within 0.1 LSB of the model's); all at every corner and in the crossings record. The widths of the carry codes 31 and 511 are held by the model's DNL rows only and not measured on transistors
    * - 25
      - When PD rises, d reaches the gate of each MSB pull-down three inverters before en turns it off, so that gate pulses high and bm4 falls by 70 to 84 mV before its driver turns off. The same pulse occurs at every launch, where d is cleared and en falls at one edge.
      - low
