@@ -231,8 +231,8 @@ foreach gate ng3 ng2 ng1 ng0 nge
   end
 end
 if (t_pullup > 0) and (t_pulldown > 0)
-  let lead = 1e12*(t_pulldown - t_pullup)
-  echo "first_trial_pullup_lead_ps = $&lead"
+  let ahead = 1e12*(t_pulldown - t_pullup)
+  echo "first_trial_pullup_ahead_ps = $&ahead"
 else
   echo "modes: driver gates at the first trial not measured"
 end

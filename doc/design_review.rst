@@ -150,7 +150,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - The MSB trial code (d10) and the MSB-side enable (en) now come from separate registers at the edge of half cycle 6, where the plan applied the code one gate after the drivers turned on. If en reaches the drivers 0.3 ns before d10, the pull-down of bm4 conducts for 0.3 ns while the other 15 units fall, and bm4 drops about 90 mV by hand, against the 50 mV it may lose. en came from the smp register through a gate before the change, so the same race was there before it.
      - moderate
      - The launch loads d10..d6 with the MSB trial code, which en masks through sampling, so en alone changes at half cycle 6, and the enable path of row 25 turns the pull-ups on a gate before the pull-downs. The cosimulated logic switches every output at once, so no converter bench sees the routed logic's skew (doc/notes/driver-enable-edges.md).
-     - logic bench, row logic_bench: a change of d10..d6 from the launch to the first decision counts as a failure. The convert bench prints the dip of bm4 at the first trial (bm4_dip_mv) and the modes bench the lead of the bm4 pull-up over the first pull-down there (first_trial_pullup_lead_ps) at every corner, but no row sets a limit on either. No converter bench simulates the skew between the routed logic's outputs
+     - logic bench, row logic_bench: a change of d10..d6 from the launch to the first decision counts as a failure. The convert bench prints the dip of bm4 at the first trial (bm4_dip_mv) and the modes bench how far the bm4 pull-up turns on ahead of the first pull-down there (first_trial_pullup_ahead_ps) at every corner, but no row sets a limit on either. No converter bench simulates the skew between the routed logic's outputs
    * - 28
      - PD raised early in a conversion lets the reset pull the top plate to VCM while the MSB-side plates float, so they follow it: with VIN = 0 the top falls from about 1.05 V, and the plates at VSS go to about -0.43 V by hand, which forward-biases the drains of their pull-downs.
      - low

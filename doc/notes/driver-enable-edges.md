@@ -39,9 +39,9 @@ With the pfet of late at L = 0.18 um, the powerdown testbench gives 0.5528 uA at
 
 ## Results
 
-Modes testbench, extracted array, other blocks schematic, logic cosimulated. The drops are taken in the 100 ns after PD rises (pd_bm4_drop_mv) and after launch 4, which follows a conversion of code 1023 with VIN at 1015.5 LSB (launch_bm4_drop_mv, measured below the lower of VIN and the plate's held level). first_trial_pullup_lead_ps is the time from the bm4 pull-up gate falling through VDD/2 to the first pull-down gate rising through it, at the first trial of launch 1.
+Modes testbench, extracted array, other blocks schematic, logic cosimulated. The drops are taken in the 100 ns after PD rises (pd_bm4_drop_mv) and after launch 4, which follows a conversion of code 1023 with VIN at 1015.5 LSB (launch_bm4_drop_mv, measured below the lower of VIN and the plate's held level). first_trial_pullup_ahead_ps is the time from the bm4 pull-up gate falling through VDD/2 to the first pull-down gate rising through it, at the first trial of launch 1.
 
-| Corner | pd_bm4_drop_mv before | after | launch_bm4_drop_mv before | after | top at PD, least, before | after | first_trial_pullup_lead_ps before | after |
+| Corner | pd_bm4_drop_mv before | after | launch_bm4_drop_mv before | after | top at PD, least, before | after | first_trial_pullup_ahead_ps before | after |
 |---|---|---|---|---|---|---|---|---|
 | tt | 81.1 | 0.22 | 68.5 | 4.44 | 0.519 V | 0.584 V | 28 | 121 |
 | ss_cold | 83.3 | 0.28 | 63.5 | 4.66 | 0.514 V | 0.584 V | 55 | 214 |
