@@ -161,7 +161,7 @@ The plots are drawn by `scripts/datasheet_plots.py` through `make datasheet-plot
 
 | Pin | Source used in every testbench | Note |
 |---|---|---|
-| VDD | ideal source | 38.6 uA mean at tt while converting |
+| VDD | ideal source | 41.4 uA mean at tt while converting (run A, the active power less its VREF part), without the control logic, whose power is given apart under Electrical characteristics |
 | VREF | 1.2 V through 200 Ohm | 4.5 uA mean at tt while converting, drawn in steps at each trial |
 | VCM | 0.6 V through 1 kOhm | charges the top plate while sampling, and carries only leakage otherwise |
 | VIN | source through 1 kOhm | charges about 4.5 pF within the 385 ns acquisition |
